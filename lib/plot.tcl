@@ -1,0 +1,39 @@
+# Plots through gnuplot (PNG). Data files are written by the caller; this writes the script.
+namespace eval dalab::plot {}
+
+proc dalab::plot::available {} {
+    return [expr {[auto_execok gnuplot] ne ""}]
+}
+
+# Run a gnuplot script text in dir; returns the PNG path or "" (with a report note) on failure.
+proc dalab::plot::run {dir name script} {
+    if {![available]} {
+        dalab::report::note "gnuplot is not installed: no plot $name.png (make deps installs gnuplot-nox)"
+        return ""
+    }
+    set png [file join $dir $name.png]
+    set gp [file join $dir $name.gp]
+    set f [open $gp w]
+    puts $f "set terminal pngcairo size 1100,800 noenhanced font ',10'"
+    puts $f "set output '$png'"
+    puts $f $script
+    close $f
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec gnuplot $gp 2>@1} msg]
+    if {$rc} {
+        # pngcairo can be absent in gnuplot-nox builds: fall back to the png terminal
+        set f [open $gp w]
+        puts $f "set terminal png size 1100,800"
+        puts $f "set output '$png'"
+        puts $f $script
+        close $f
+        set rc [catch {exec gnuplot $gp 2>@1} msg]
+    }
+    cd $here
+    if {$rc} {
+            dalab::report::note "plot $name failed: [lindex [split $msg \n] 0]"
+            return ""
+    }
+    return $png
+}
