@@ -148,3 +148,38 @@ proc dalab::sandbox::require_param {deck pname {unit ""}} {
     }
     return $v
 }
+
+# The logical lines inside one subcircuit, as {lineno text} pairs.
+proc dalab::sandbox::subckt_lines {deck sname} {
+    set out {}
+    set inside 0
+    foreach pair [logical_lines [dict get $deck text]] {
+        set t [string tolower [lindex $pair 1]]
+        if {[regexp {^\.subckt\s+(\S+)} $t -> n]} { set inside [expr {$n eq $sname}]; continue }
+        if {[string match .ends* $t]} { set inside 0; continue }
+        if {$inside} { lappend out $pair }
+    }
+    return $out
+}
+
+# Find an instance by name inside a subcircuit and check its model; returns
+# dict {line N model M params {w .. l ..}} or refuses with the handout's wording.
+proc dalab::sandbox::require_instance {deck sname inst model} {
+    set name [dict get $deck name]
+    foreach pair [subckt_lines $deck $sname] {
+        lassign $pair n t
+        set toks [regexp -all -inline {\S+} [string tolower $t]]
+        if {[lindex $toks 0] ne [string tolower $inst]} continue
+        set params {}
+        set nodes {}
+        foreach tok [lrange $toks 1 end] {
+            if {[regexp {^([a-z_]+)=(.+)$} $tok -> k v]} { dict set params $k $v } else { lappend nodes $tok }
+        }
+        set m [lindex $nodes end]
+        if {$m ne [string tolower $model]} {
+            dalab::ungradable "$name line $n: $inst in $sname must be a $model (found '$m')"
+        }
+        return [dict create line $n model $m nodes [lrange $nodes 0 end-1] params $params]
+    }
+    dalab::ungradable "$name: subcircuit $sname has no instance $inst (the handout asks for '$inst ... $model')"
+}

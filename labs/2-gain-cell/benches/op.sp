@@ -1,0 +1,66 @@
+* Lab 2 bench: the gain cell at its operating point, as it sits in the amplifier.
+* Four cells share one drain node fed from vdd through the 50-ohm drain termination
+* and one gate bias; ideal elements here belong to the bench only.
+.lib @KIT_LIB@ @CORNER@
+.include @SUBMISSION@
+.temp @TEMP@
+
+V_supply vdd 0 dc @VDD@
+X_gate_bias vdd bias 0 gate_bias
+* the drain termination fed from vdd (Lab 3 draws it in res_high_po)
+R_drain_term vdd drain 50
+X_cell_1 drain bias 0 gain_cell
+X_cell_2 drain bias 0 gain_cell
+X_cell_3 drain bias 0 gain_cell
+X_cell_4 drain bias 0 gain_cell
+
+* a copy of the cell at the same DC, driven by 1 V AC at its gate pin with the drain
+* held (AC ground): its gate current gives the capacitance the gate line sees at a tap
+E_gate_copy gate_dc 0 bias 0 1
+V_gate_ac gate_dc gate_ac dc 0 ac 1
+E_drain_copy drain_ac 0 drain 0 1
+X_cell_ac drain_ac gate_ac 0 gain_cell
+
+* the bare transistor at the cell's drain voltage, for the VGS sweep
+V_sweep_gate sweep_gate 0 dc 0.8
+E_sweep_drain sweep_drain 0 drain 0 1
+XM_sweep sweep_drain sweep_gate 0 0 sky130_fd_pr__nfet_01v8 L=@L@ W=@W@ nf=@NF@
+
+.control
+op
+let id = @m.x_cell_1.xm1.msky130_fd_pr__nfet_01v8[id]
+let gm = @m.x_cell_1.xm1.msky130_fd_pr__nfet_01v8[gm]
+let gds = @m.x_cell_1.xm1.msky130_fd_pr__nfet_01v8[gds]
+let vth = @m.x_cell_1.xm1.msky130_fd_pr__nfet_01v8[vth]
+let cgg = @m.x_cell_1.xm1.msky130_fd_pr__nfet_01v8[cgg]
+let cgs = @m.x_cell_1.xm1.msky130_fd_pr__nfet_01v8[cgs]
+let cgd = @m.x_cell_1.xm1.msky130_fd_pr__nfet_01v8[cgd]
+let cgso = @m.x_cell_1.xm1.msky130_fd_pr__nfet_01v8[cgso]
+let cgdo = @m.x_cell_1.xm1.msky130_fd_pr__nfet_01v8[cgdo]
+let cgbo = @m.x_cell_1.xm1.msky130_fd_pr__nfet_01v8[cgbo]
+let idd = -i(v_supply)
+let vbias = v(bias)
+let vdrain = v(drain)
+echo RESULT id $&id
+echo RESULT gm $&gm
+echo RESULT gds $&gds
+echo RESULT vth $&vth
+echo RESULT cgg $&cgg
+echo RESULT cgs $&cgs
+echo RESULT cgd $&cgd
+echo RESULT cgso $&cgso
+echo RESULT cgdo $&cgdo
+echo RESULT cgbo $&cgbo
+echo RESULT idd $&idd
+echo RESULT vbias $&vbias
+echo RESULT vdrain $&vdrain
+ac lin 1 1e9 1e9
+let ctap = abs(imag(i(v_gate_ac)))/(2*pi*1e9)
+echo RESULT ctap $&ctap
+foreach vg @VGS_LIST@
+  alter v_sweep_gate dc = $vg
+  op
+  echo RESULT sweep $vg $&@m.xm_sweep.msky130_fd_pr__nfet_01v8[id] $&@m.xm_sweep.msky130_fd_pr__nfet_01v8[gm] $&@m.xm_sweep.msky130_fd_pr__nfet_01v8[cgg] $&@m.xm_sweep.msky130_fd_pr__nfet_01v8[cgso] $&@m.xm_sweep.msky130_fd_pr__nfet_01v8[cgdo] $&@m.xm_sweep.msky130_fd_pr__nfet_01v8[cgbo]
+end
+.endc
+.end
