@@ -1,0 +1,79 @@
+# Lab 4 (part 1) checker: the amplifier's cells drawn in Magic Tcl, each DRC-clean on the
+# full deck, LVS-clean against its schematic, and the spiral's drawn geometry tied to the
+# parameters its lumped model uses. The flow itself lives in layout/run_cell_checks.tcl
+# (sandboxed build in Magic, DRC, extraction, netgen LVS, geometry read-back).
+namespace eval lab {
+    variable title "Layout (part 1): cells in Magic Tcl, DRC, LVS and the spiral's geometry"
+    variable default_corners {}
+    variable checks {
+        drc      "drc(full) on each cell: error count from 'drc listall why', every rule that fires is printed"
+        lvs      "netgen LVS of each cell's ext2spice netlist against its schematic: unique match, pins, device sizes, no property errors"
+        geometry "the spiral read back from the layout (turns, width, spacing, inner/outer diameter, path length) against its declared parameters"
+    }
+    variable timeout 600
+}
+
+proc lab::grade {ctx} {
+    variable timeout
+    set sub [dict get $ctx submission]
+    if {[file isfile $sub]} { set sub [file dirname $sub] }
+    if {![file isfile [file join $sub layout.tcl]]} {
+        dalab::ungradable "missing file layout.tcl in [file tail $sub] (the handout lists the files to submit)"
+    }
+    set build [file join [dict get $ctx out] layout]
+    set driver [file join [dict get $ctx labdir] layout run_cell_checks.tcl]
+    puts stderr "Lab 4: sandboxed build, DRC, extraction, LVS and geometry in $build"
+    set rc [catch {exec timeout -k 5 $timeout tclsh $driver $sub $build 2>@1} log opts]
+    set f [open [file join [dict get $ctx out] flow.log] w]; puts $f $log; close $f
+    if {$rc && [lindex [dict get $opts -errorcode] 2] == 124} {
+        dalab::ungradable "the layout flow did not finish within $timeout s"
+    }
+    set results {}
+    foreach line [split $log \n] {
+        if {![string match "RESULT *" $line]} continue
+        if {[catch {lrange $line 1 end} fields]} continue
+        lappend results $fields
+    }
+    foreach r $results {
+        lassign $r kind a b
+        if {$kind eq "reject"} { dalab::ungradable "layout.tcl: $a" }
+        if {$kind eq "build" && $a eq "error"} { dalab::ungradable "layout.tcl: $b" }
+    }
+    set times {}
+    set rules {}
+    foreach r $results {
+        lassign $r kind a b c
+        if {$kind eq "drc_rule"} { dict lappend rules $a "$b ($c)" }
+    }
+    set seen 0
+    foreach r $results {
+        set kind [lindex $r 0]
+        switch -- $kind {
+            drc {
+                lassign $r - cell count
+                set note [expr {[dict exists $rules $cell] ? "rules: [join [dict get $rules $cell] {; }]" : ""}]
+                dalab::report::row drc $cell $count drc_errors $note
+                incr seen
+            }
+            lvs {
+                lassign $r - cell verdict
+                set detail [join [lrange $r 3 end] " "]
+                dalab::report::row_compare lvs $cell $verdict "" "unique match" \
+                    "matches its schematic, pins and sizes" [expr {$verdict eq "match"}] $detail
+                incr seen
+            }
+            geom {
+                lassign $r - param drawn declared tol
+                set ok [expr {[string is double -strict $drawn] && [string is double -strict $declared]
+                    && abs($drawn - $declared) <= $tol}]
+                set unit [expr {$param eq "turns" ? "" : "um"}]
+                dalab::report::row_compare geometry "spiral $param" $drawn $unit "[dalab::fmt $declared] +- $tol" \
+                    "drawn turns, width and spacing tie to the model" $ok
+                incr seen
+            }
+            time { lappend times "[lindex $r 1] [lindex $r 2] s" }
+        }
+    }
+    if {!$seen} { dalab::ungradable "the layout flow printed no results (see [dict get $ctx out]/flow.log)" }
+    dalab::report::note "wall times: [join $times {, }]"
+}
