@@ -133,12 +133,20 @@ proc dalab::ngspice::_read {chan} {
     }
 }
 
-# A one-line account of a failed run for the report.
+# A one-line account of a failed run for the report ("" when the run printed results;
+# a figure that is still missing is reported by the caller with first_error).
 proc dalab::ngspice::why {res} {
     set st [dict get $res status]
     if {$st eq "timeout"} { return "simulation did not finish within the time limit (hung or too slow)" }
     set errs [dict get $res errors]
+    if {$st eq "ok" && [dict size [dict get $res results]]} { return "" }
     if {[llength $errs]} { return "ngspice: [lindex $errs 0]" }
-    if {$st ne "ok"} { return "ngspice stopped before printing results (see [dict get $res rundir]/ngspice.log)" }
-    return ""
+    return "ngspice stopped before printing results (see [dict get $res rundir]/ngspice.log)"
+}
+
+# The first error ngspice printed, for a figure a run did not print.
+proc dalab::ngspice::first_error {res} {
+    set errs [dict get $res errors]
+    if {[llength $errs]} { return "ngspice: [lindex $errs 0]" }
+    return "the bench printed no such figure (see [dict get $res rundir]/ngspice.log)"
 }

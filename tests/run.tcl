@@ -33,6 +33,9 @@ proc test {name body} {
 
 proc assert {cond msg} { if {![uplevel 1 [list expr $cond]]} { error $msg } }
 
+# A case's `expect` names the check it targets. Where physics ties another row to the same
+# fault (the yield row is the gain and S11 limits again, under mismatch), the line lists it
+# too and the case's `why` file gives the hand reasoning; the test then asserts that set exactly.
 # Grade a submission with bin/dalab; returns {exitcode stdout stderr outdir}
 proc grade {lab sub outname args} {
     global root build
@@ -100,7 +103,10 @@ foreach casedir [lsort [glob -nocomplain -type d [file join $root tests cases * 
         }
         assert {$code == 1} "expected exit 1 (a check fails), got $code: [string trim $stderr]"
         lassign [failed_checks_tsv $out] fails rows
-        assert {$fails eq [list $expect]} "failed checks are {$fails}, expected only {$expect}"
+        assert {[lsort $fails] eq [lsort $expect]} "failed checks are {$fails}, expected only {$expect}"
+        if {[llength $expect] > 1} {
+            assert {[file exists [file join $casedir why]]} "a case failing several checks needs a why file"
+        }
         return "failed: $fails"
     }} $lab $casedir $expect]
 }

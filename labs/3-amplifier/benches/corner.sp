@@ -1,12 +1,16 @@
-* Lab 3 bench: S-parameters, stability and supply current of da_amp
-* placeholders (filled in by the grader): @KIT_LIB@ @CORNER@ @TEMP@ @VDD@ @SUBMISSION@ @SPIRALS@
+* Lab 3 bench: every analysis of one condition in one ngspice run (the combined lib is
+* loaded once): supply current, S-parameters 0.5-4 GHz, stability 10 MHz-100 GHz and, where
+* the grader asks (P1DB is then the compression block, benches/p1db.ctl), the 2 GHz
+* compression sweep. Placeholders: KIT_LIB CORNER TEMP VDD SUBMISSION SPIRALS P1DB
+* The two ports are 50-ohm port sources (portnum/z0): in .sp they are the S-parameter ports,
+* in .tran port 1 is the 50-ohm generator (its sin amplitude is stepped) and port 2 the load.
 .lib @KIT_LIB@ @CORNER@
 .include @SPIRALS@
 .include @SUBMISSION@
 .temp @TEMP@
 
 Vdd vdd 0 dc @VDD@
-V1 in 0 dc 0 ac 1 portnum 1 z0 50
+V1 in 0 dc 0 ac 1 sin(0 1m 2e9) portnum 1 z0 50
 V2 out 0 dc 0 ac 1 portnum 2 z0 50
 Xdut in out vdd 0 da_amp
 
@@ -49,5 +53,6 @@ let mumin = vecmin(muf)
 echo RESULT k_min $&kmin
 echo RESULT mu_min $&mumin
 wrdata stab.dat kf muf
+@P1DB@
 .endc
 .end
