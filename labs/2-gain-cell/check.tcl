@@ -6,8 +6,8 @@ namespace eval lab {
     variable checks {
         gain     "n gm Z0/2 (n=4, Z0=50) from the op gm of XM1: >= the gain row at 1.8 V, >= the yield row's 4 dB at 1.62 V, each corner"
         current  "supply current of four cells (drains fed through 50 ohm from vdd) plus the gate bias, each corner at 1.8 V"
-        line_l   "declared l_gate_section against Z0^2 C_tap, C_tap from the cell's AC gate current at 1 GHz (eq. 3 with Cbe -> C_tap, Lb = half the section)"
-        cutoff   "line cut-off fc = 1/(2 pi sqrt(Lb C_tap)) (eq. 4) with Lb = l_gate_section/2, over the 4 GHz band edge"
+        line_l   "line impedance sqrt(l_gate_section/(C_tap + c_line_extra)) against Z0; C_tap from the cell's AC gate current at 1 GHz with the drain on Z0/2 (eq. 3: the section is 2 Lb)"
+        cutoff   "line cut-off fc = 1/(2 pi sqrt(Lb C)) (eq. 4) with Lb = l_gate_section/2 and C = C_tap + c_line_extra, over the 4 GHz band edge"
     }
     variable n_stages 4
     variable z0 50.0
@@ -26,6 +26,9 @@ proc lab::grade {ctx} {
     dalab::sandbox::require_subckt $deck gain_cell {drain gate vss}
     dalab::sandbox::require_subckt $deck gate_bias {vdd bias vss}
     set l_sec [dalab::sandbox::require_param $deck l_gate_section]
+    # fixed shunt capacitance per tap besides the cell (spiral to substrate, pads); optional
+    set c_extra 0.0
+    if {[dict exists $deck params c_line_extra]} { set c_extra [dalab::sandbox::require_param $deck c_line_extra] }
     set xm1 [dalab::sandbox::require_instance $deck gain_cell xm1 sky130_fd_pr__nfet_01v8]
     foreach k {w l nf} {
         set raw [expr {[dict exists $xm1 params $k] ? [dict get $xm1 params $k] : ($k eq "nf" ? 1 : "")}]
@@ -93,14 +96,15 @@ proc lab::grade {ctx} {
     set cgg_op [expr {[dalab::ngspice::value $typ cgg] + [dalab::ngspice::value $typ cgso] \
         + [dalab::ngspice::value $typ cgdo] + [dalab::ngspice::value $typ cgbo]}]
     set ctap [dalab::ngspice::value $typ ctap]
-    set l_want [expr {$z0*$z0*$ctap}]
+    set cline [expr {$ctap + $c_extra}]
+    set zline [expr {sqrt($l_sec/$cline)}]
     set lb_cgs [dalab::lines::lb $z0 $cgs]
-    dalab::report::row line_l "$cond l_gate_section [dalab::fmt [expr {$l_sec*1e9}]] nH vs [dalab::fmt [expr {$l_want*1e9}]] nH" \
-        [expr {100.0*abs($l_sec - $l_want)/$l_want}] line_l_match \
-        "C_tap [dalab::fmt [expr {$ctap*1e15}]] fF; eq. (3) with the device's Cgs alone ([dalab::fmt [expr {$cgs*1e15}]] fF): Lb = [dalab::fmt [expr {$lb_cgs*1e12}]] pH"
-    set fc [dalab::lines::fc [expr {$l_sec/2.0}] $ctap]
+    dalab::report::row line_l "$cond Zline [dalab::fmt $zline] ohm vs Z0 [dalab::fmt $z0] ohm" \
+        [expr {100.0*abs($zline - $z0)/$z0}] line_l_match \
+        "l_gate_section [dalab::fmt [expr {$l_sec*1e9}]] nH against Z0^2 C = 2 Lb = [dalab::fmt [expr {$z0*$z0*$cline*1e9}]] nH; C_tap [dalab::fmt [expr {$ctap*1e15}]] fF + c_line_extra [dalab::fmt [expr {$c_extra*1e15}]] fF; eq. (3) with the device's Cgs alone ([dalab::fmt [expr {$cgs*1e15}]] fF): Lb = [dalab::fmt [expr {$lb_cgs*1e12}]] pH"
+    set fc [dalab::lines::fc [expr {$l_sec/2.0}] $cline]
     dalab::report::row cutoff "$cond fc (4) = [dalab::fmt [expr {$fc/1e9}]] GHz" [expr {$fc/$lab::band_edge}] fc_ratio
-    dalab::report::note "Cgs = -cgs + cgso = [dalab::fmt [expr {$cgs*1e15}]] fF; device Cgg with overlaps (op) [dalab::fmt [expr {$cgg_op*1e15}]] fF; the cell's AC gate capacitance at 1 GHz [dalab::fmt [expr {$ctap*1e15}]] fF (device, tap capacitor, gate resistor)"
+    dalab::report::note "Cgs = -cgs + cgso = [dalab::fmt [expr {$cgs*1e15}]] fF; device Cgg with overlaps (op) [dalab::fmt [expr {$cgg_op*1e15}]] fF; the cell's AC gate capacitance at 1 GHz with its drain on Z0/2 [dalab::fmt [expr {$ctap*1e15}]] fF (device with the Miller share of Cgd, anything else at the gate pin)"
     plot_sweep $typ [dict get $ctx out] [array get dev]
 }
 

@@ -3,12 +3,12 @@
 # parameters its lumped model uses. The flow itself lives in layout/run_cell_checks.tcl
 # (sandboxed build in Magic, DRC, extraction, netgen LVS, geometry read-back).
 namespace eval lab {
-    variable title "Layout (part 1): cells in Magic Tcl, DRC, LVS and the spiral's geometry"
+    variable title "Layout (part 1): cells in Magic Tcl, DRC, LVS and the spirals' geometry"
     variable default_corners {}
     variable checks {
         drc      "drc(full) on each cell: error count from 'drc listall why', every rule that fires is printed"
         lvs      "netgen LVS of each cell's ext2spice netlist against its schematic: unique match, pins, device sizes, no property errors"
-        geometry "the spiral read back from the layout (turns, width, spacing, inner/outer diameter, path length) against its declared parameters"
+        geometry "each spiral read back from the layout (turns, width, spacing, inner/outer diameter, path length) against its row of spirals.csv and lib/spiral.tcl's model"
     }
     variable timeout 600
 }
@@ -40,12 +40,15 @@ proc lab::grade {ctx} {
         if {$kind eq "build" && $a eq "error"} { dalab::ungradable "layout.tcl: $b" }
     }
     set times {}
+    set devs {}
     set rules {}
     foreach r $results {
         lassign $r kind a b c
         if {$kind eq "drc_rule"} { dict lappend rules $a "$b ($c)" }
     }
     set seen 0
+    set measured {}
+    foreach r $results { if {[lindex $r 0] eq "geom"} { lappend measured [lindex $r 1] } }
     foreach r $results {
         set kind [lindex $r 0]
         switch -- $kind {
@@ -63,17 +66,31 @@ proc lab::grade {ctx} {
                 incr seen
             }
             geom {
-                lassign $r - param drawn declared tol
+                lassign $r - spiral param drawn declared tol
                 set ok [expr {[string is double -strict $drawn] && [string is double -strict $declared]
-                    && abs($drawn - $declared) <= $tol}]
+                    && [string is double -strict $tol] && abs($drawn - $declared) <= $tol}]
                 set unit [expr {$param eq "turns" ? "" : "um"}]
-                dalab::report::row_compare geometry "spiral $param" $drawn $unit "[dalab::fmt $declared] +- $tol" \
-                    "drawn turns, width and spacing tie to the model" $ok
+                dalab::report::row_compare geometry "$spiral $param" $drawn $unit "[dalab::fmt $declared] +- $tol" \
+                    "drawn spiral ties to spirals.csv and the model" $ok
                 incr seen
+            }
+            geometry {
+                # per-spiral verdict without geom rows (cell missing, unreadable)
+                lassign $r - spiral verdict why
+                if {$verdict eq "fail" && $why ne "" && $spiral ni $measured} {
+                    dalab::report::row_compare geometry $spiral fail "" "drawn from its table row" \
+                        "drawn spiral ties to spirals.csv and the model" 0 $why
+                    incr seen
+                }
+            }
+            deviation {
+                lassign $r - cell inst param from to why
+                lappend devs "$cell $inst $param $from -> $to ($why)"
             }
             time { lappend times "[lindex $r 1] [lindex $r 2] s" }
         }
     }
     if {!$seen} { dalab::ungradable "the layout flow printed no results (see [dict get $ctx out]/flow.log)" }
+    foreach d $devs { dalab::report::note "schematic differs from da_amp: $d" }
     dalab::report::note "wall times: [join $times {, }]"
 }

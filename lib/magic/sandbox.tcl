@@ -1,13 +1,15 @@
 # Sandbox for student Magic Tcl layout scripts (runs inside Magic 8.3).
 #
 #   source lib/magic/sandbox.tcl
-#   set r [obl::sandbox::run <script.tcl> -procs {name ...} -roots {dir ...} -vars {var ...}]
+#   set r [obl::sandbox::run <script.tcl> -procs {name ...} -roots {dir ...} -vars {var ...} \
+#              -preset {var value ...}]
 #
 # The script is evaluated in a safe child interpreter (interp create -safe).
 # Only these commands reach Magic, through aliases with argument checks:
 #   box paint erase label port load edit getcell select move copy property
 #   units identify rotate sideways upsidedown magic::gencell_create
-# plus the lab procs named by -procs (defined in the master, e.g. cells.tcl),
+# plus the lab procs named by -procs (defined in the master, e.g. cells.tcl;
+# namespace-qualified names such as spiral::model are allowed),
 # puts (stdout only) and source (files under one of -roots only).  Tcl's
 # safe core (set expr proc for foreach dict list string ...) is there as
 # usual.  Any other command (exec open file socket cd glob exit, Magic's
@@ -15,8 +17,9 @@
 #   RESULT reject "command 'exec' is not allowed in the layout sandbox (line 12)"
 # A Tcl error in the script gives  RESULT build error "<message> (line N)".
 #
-# Returns a dict: status ok|reject|error, reason, vars {name value ...}
-# (values of the -vars variables at the end, if set).
+# -preset sets global variables of the script before it runs (e.g. the lab's
+# spiral_table).  Returns a dict: status ok|reject|error, reason,
+# vars {name value ...} (values of the -vars variables at the end, if set).
 
 namespace eval ::obl::sandbox {
     variable magic_cmds {box paint erase label port load edit getcell select move copy
@@ -140,14 +143,19 @@ proc ::obl::sandbox::run {script args} {
     variable child
     variable rejected ""
     variable roots
-    set opts [dict merge {-procs {} -roots {} -vars {}} $args]
+    set opts [dict merge {-procs {} -roots {} -vars {} -preset {}} $args]
     set roots [concat [dict get $opts -roots] [list [file dirname [file normalize $script]]]]
 
     set child [interp create -safe]
     foreach c $magic_cmds { $child alias $c ::obl::sandbox::magic_cmd $c }
     $child eval {namespace eval magic {}}
     $child alias magic::gencell_create ::obl::sandbox::gencell
-    foreach p [dict get $opts -procs] { $child alias $p ::obl::sandbox::lab_proc $p }
+    foreach p [dict get $opts -procs] {
+        set ns [namespace qualifiers $p]
+        if {$ns ne ""} { $child eval [list namespace eval $ns {}] }
+        $child alias $p ::obl::sandbox::lab_proc $p
+    }
+    dict for {v val} [dict get $opts -preset] { $child eval [list set ::$v $val] }
     $child alias puts ::obl::sandbox::sb_puts
     $child alias source ::obl::sandbox::sb_source
     $child alias unknown ::obl::sandbox::sb_unknown

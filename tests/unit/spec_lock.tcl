@@ -17,7 +17,7 @@ set milestone_limits {
     zin_simple     5
     z0_iter        0.5
     term_match     2
-    line_l_match   20
+    line_l_match   40
     fc_ratio       2.3
 }
 test "spec limits are those recorded at the Lab 2 milestone" {

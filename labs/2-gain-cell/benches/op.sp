@@ -14,11 +14,13 @@ X_cell_2 drain bias 0 gain_cell
 X_cell_3 drain bias 0 gain_cell
 X_cell_4 drain bias 0 gain_cell
 
-* a copy of the cell at the same DC, driven by 1 V AC at its gate pin with the drain
-* held (AC ground): its gate current gives the capacitance the gate line sees at a tap
+* a copy of the cell at the same DC, driven by 1 V AC at its gate pin, its drain loaded
+* as the drain line loads it (Z0/2 = 25 ohm, both directions of the line): its gate
+* current gives the capacitance the gate line sees at a tap, Miller share included
 E_gate_copy gate_dc 0 bias 0 1
 V_gate_ac gate_dc gate_ac dc 0 ac 1
-E_drain_copy drain_ac 0 drain 0 1
+E_drain_copy drain_dc 0 drain 0 1
+R_drain_line drain_dc drain_ac 25
 X_cell_ac drain_ac gate_ac 0 gain_cell
 
 * the bare transistor at the cell's drain voltage, for the VGS sweep

@@ -20,14 +20,15 @@ XLd3 d3 d4 vss spiral_ld
 XLd4 d4 d5 vss spiral_lend
 * --- output DC block (24 x 30x30 MiM, ~44 pF)
 XCblk_out d5 out sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=24 m=24
-* --- gain cells: 10 ohm gate resistor (stability), ad/as for shared-diffusion fingers
-XRg1 g1 gi1 vss sky130_fd_pr__res_high_po W=5.73 L=0.5 mult=8 m=8
+* --- gain cells: ~13 ohm gate resistor (8 x res_high_po 5.73 x 0.51, for stability; L=0.51 is
+*     the shortest the kit generator draws DRC-clean), ad/as for shared-diffusion fingers
+XRg1 g1 gi1 vss sky130_fd_pr__res_high_po W=5.73 L=0.51 mult=8 m=8
 XM1 d1 gi1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=40 ad=14.5 as=15.1 pd=11.6 ps=17.08
-XRg2 g2 gi2 vss sky130_fd_pr__res_high_po W=5.73 L=0.5 mult=8 m=8
+XRg2 g2 gi2 vss sky130_fd_pr__res_high_po W=5.73 L=0.51 mult=8 m=8
 XM2 d2 gi2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=40 ad=14.5 as=15.1 pd=11.6 ps=17.08
-XRg3 g3 gi3 vss sky130_fd_pr__res_high_po W=5.73 L=0.5 mult=8 m=8
+XRg3 g3 gi3 vss sky130_fd_pr__res_high_po W=5.73 L=0.51 mult=8 m=8
 XM3 d3 gi3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=40 ad=14.5 as=15.1 pd=11.6 ps=17.08
-XRg4 g4 gi4 vss sky130_fd_pr__res_high_po W=5.73 L=0.5 mult=8 m=8
+XRg4 g4 gi4 vss sky130_fd_pr__res_high_po W=5.73 L=0.51 mult=8 m=8
 XM4 d4 gi4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=40 ad=14.5 as=15.1 pd=11.6 ps=17.08
 * --- gate bias: current mirror reference (Rref + diode nfet), MiM decoupled
 XRref vdd vbias vss sky130_fd_pr__res_high_po W=1 L=6.2 mult=1 m=1

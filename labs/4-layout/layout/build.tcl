@@ -1,9 +1,11 @@
 # Lab 4 flow: build a submission's cells in the sandbox (runs inside Magic, batch).
-#   env OBL_SUBMISSION  the student's layout.tcl
-#   env OBL_BUILD       output folder (cwd of the run; wiped by the driver)
-#   env OBL_CELLS       cells the lab expects (Tcl list)
-# Writes <cell>.mag (+ the kit device cells) and declared.tcl (the declared
-# spiral parameters, variable spiral_params of the script).  Prints
+#   env OBL_SUBMISSION    the student's layout.tcl
+#   env OBL_BUILD         output folder (cwd of the run; wiped by the driver)
+#   env OBL_CELLS         cells the lab expects (Tcl list)
+#   env OBL_SPIRAL_TABLE  file that sets spiral_table (name -> {turns width spacing
+#                         din metal}), written by the driver from spirals.csv; the
+#                         script sees it as the global variable spiral_table
+# Writes <cell>.mag (+ the kit device cells).  Prints
 #   RESULT build ok | RESULT build error "<why>" | RESULT reject "<why>"
 #   RESULT build_cell <cell> ok|missing
 #   RESULT time build <s>
@@ -14,11 +16,13 @@ source [file join $repo lib magic sandbox.tcl]
 source [file join $here cells.tcl]
 
 set t0 [::tcl::clock::milliseconds]
+source $env(OBL_SPIRAL_TABLE)
 cd $env(OBL_BUILD)
 units microns
 set labprocs {gain_cell_draw termination_draw mim_draw gate_bias_draw spiral_draw
-    spiral_points spiral_model res_high_po_ohms}
-set r [::obl::sandbox::run $env(OBL_SUBMISSION) -procs $labprocs -roots [list $here] -vars {spiral_params}]
+    spiral::model spiral::segments res_high_po_ohms}
+set r [::obl::sandbox::run $env(OBL_SUBMISSION) -procs $labprocs -roots [list $here] \
+    -preset [list spiral_table $spiral_table]]
 switch -- [dict get $r status] {
     reject {
         puts "RESULT reject \"[dict get $r reason]\""
@@ -31,11 +35,6 @@ switch -- [dict get $r status] {
         puts "RESULT build ok"
     }
 }
-set f [open declared.tcl w]
-if {[dict exists $r vars spiral_params]} {
-    puts $f [list set spiral_params [dict get $r vars spiral_params]]
-}
-close $f
 set have [cellname list allcells]
 foreach cell $env(OBL_CELLS) {
     if {$cell in $have} {

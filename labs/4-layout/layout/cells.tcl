@@ -5,19 +5,30 @@
 # only Magic layout commands and the kit's device generators.  All coordinates
 # are in microns, rounded to the 0.005 um manufacturing grid.
 #
+# The defaults are the devices of labs/3-amplifier/ref/da_amp.sp (see
+# layout/README.md for the one exception, the gate resistor's length).
+#
 # Public procs (these are the ones the sandbox exposes to student scripts):
-#   gain_cell_draw   name ?W nf L rg_w rg_l?   nfet_01v8 + strapped fingers + poly gate R + guard ring
-#   termination_draw name ?W L n?              n x res_high_po in parallel
-#   mim_draw         name ?w l nx ny?          nx x ny cap_mim_m3_1 in parallel
-#   gate_bias_draw   name ?ntop nbot W L cw cl? res_high_po divider vdd->bias->vss + MiM decoupling
-#   spiral_draw      name turns width spacing din ?metal?   square spiral + underpass + rm lead
-#   spiral_points    turns width spacing din    centre-line corner points (pure Tcl, no drawing)
-#   spiral_model     turns width spacing din    dict: segments, length, dout_x, dout_y, din_x, din_y
-#   res_high_po_ohms W L                       kit formula (field notes), one segment
+#   gain_cell_draw   name ?W nf L rg_w rg_l rg_n?   nfet_01v8 (strapped fingers, guard ring)
+#                        + rg_n x res_high_po rg_w x rg_l in parallel as series gate resistor
+#   termination_draw name ?W L n?                   n x res_high_po W x L in parallel
+#   mim_draw         name ?w l nx ny?               nx x ny cap_mim_m3_1 in parallel
+#   gate_bias_draw   name ?rw rl W nf L cw cl cnx cny?   current-mirror reference: res_high_po
+#                        vdd->bias, diode nfet bias->vss, cnx x cny MiM bias->vss
+#   spiral_draw      name geom                      the square spiral of lib/spiral.tcl
+#                        (geom: dict turns width spacing din metal) + underpass + rm lead
+#   spiral::model    geom                           lib/spiral.tcl: L, Rs, Csub, dout, length ...
+#   spiral::segments geom                           lib/spiral.tcl: centre-line segment lengths
+#   res_high_po_ohms W L                            kit formula (field notes), one segment
+#
+# The spiral's geometry is not computed here: spiral_draw draws the centre-line
+# path of spiral::segments (lib/spiral.tcl, the same code the lumped model uses).
 
 namespace eval ::obl {
     variable grid 0.005
+    variable lib [file normalize [file join [file dirname [info script]] .. .. .. lib]]
 }
+source [file join $::obl::lib spiral.tcl]
 
 # ---- small helpers ---------------------------------------------------------
 
@@ -110,90 +121,123 @@ proc res_high_po_ohms {W L} {
     expr {345.8 / ($W + 0.156) + 325.0 * ($L + 0.247) / $W}
 }
 
-proc ::obl::hipo_variant {W} {
+# The kit generator for a res_high_po of width W: the fixed-width variant when W
+# is a kit width; otherwise the widest variant below W with its width limits
+# opened to W (the body is drawn W wide and extracts as the generic
+# sky130_fd_pr__res_high_po w=W).  Returns {type extra-parameters}.
+proc ::obl::hipo {W} {
     set m {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
-    foreach {w v} $m { if {abs($W - $w) < 1e-6} { return sky130_fd_pr__res_high_po_$v } }
-    error "res_high_po width $W is not one of the kit widths [dict keys $m]"
+    set best ""
+    foreach {w v} $m {
+        if {abs($W - $w) < 1e-6} { return [list sky130_fd_pr__res_high_po_$v {}] }
+        if {$w < $W} { set best $v }
+    }
+    if {$best eq ""} { error "res_high_po width $W is below the kit minimum 0.35 um" }
+    return [list sky130_fd_pr__res_high_po_$best [list wmin $W wmax $W]]
 }
 
-# ---- 1. gain cell ------------------------------------------------------------
-# nfet_01v8, total width W (um), nf fingers (even), length L; gates strapped on
-# met1 top and bottom, joined by a met1 strip on the left; drains (odd diffusion
-# stripes) on a met2 bar in the upper half, sources (even stripes) and the guard
-# ring on a met2 bar in the lower half; series gate resistor res_generic_po
-# (rg_w x rg_l, 48.2 ohm/sq -> 9.94 ohm at 8 x 1.65) on the left.
-# Ports: drain (met2), gate (met1, before the gate resistor), vss (met2).
-proc gain_cell_draw {name {W 80} {nf 16} {L 0.15} {rg_w 8} {rg_l 1.65}} {
-    namespace eval ::obl {}
-    if {$nf % 2} { error "gain_cell_draw: nf must be even" }
-    set wf [::obl::g [expr {double($W) / $nf}]]
-    if {$wf < 1.4} { error "gain_cell_draw: W/nf = $wf um is below 1.4 um (via room)" }
-    ::obl::newcell $name
-    ::obl::dev sky130_fd_pr__nfet_01v8 [list w $wf l $L nf $nf m 1 guard 1 viagb 100] 0 0
+# Head metal of a res_high_po generator cell (centre at 0,0; body length L
+# along y, segment pitch W + 0.48 along x): each head's met1 covers
+# x = xc +- (W/2 - 0.2), |y| = L/2 + 0.3 .. L/2 + 1.7 (measured on the kit cells).
+proc ::obl::head_y {L} { list [expr {$L / 2.0 + 0.3}] [expr {$L / 2.0 + 1.7}] }
 
+# ---- strapped nfet (gain cell and bias mirror) -----------------------------
+# nfet_01v8 of total width W in nf fingers (W/nf per finger), length L, centred at
+# (0,0), guard ring.  Gates strapped on met1 above and below the fingers and by a
+# met1 strip on the left (x = xs1..xs2, from y = ylo up to the top strap); drains
+# (odd diffusion stripes) on a met2 bar in the upper half, y 0.3 .. h-0.15, from
+# x = xdl to xdr; sources (even stripes) and the guard ring on a met2 bar in the
+# lower half.  Returns a dict of the coordinates the caller connects to.
+proc ::obl::nfet_core {W nf L ylo xdl xdr} {
+    set wf [g [expr {double($W) / $nf}]]
+    if {$wf < 1.4} { error "nfet: W/nf = $wf um is below 1.4 um (via room)" }
+    if {abs($wf * $nf - $W) > 1e-6} { error "nfet: W = $W is not nf = $nf fingers on the 0.005 um grid" }
+    lassign [dev sky130_fd_pr__nfet_01v8 [list w $wf l $L nf $nf m 1 guard 1 viagb 100] 0 0] inst fb
     set p  [expr {$L + 0.33}]          ;# finger pitch of the generator
     set hx [expr {$nf / 2.0 * $p}]     ;# outermost diffusion stripe x
     set h  [expr {$wf / 2.0}]
-    set gx [expr {$hx + 0.655}]        ;# guard ring outer x
+    set gx [expr {$hx + 0.655}]        ;# guard ring x
     set xs1 [expr {-($gx + 0.9)}]      ;# gate strip (met1) x range
     set xs2 [expr {-($gx + 0.5)}]
-
-    # gate resistor, left of the gate strip
-    lassign [::obl::dev sky130_fd_pr__res_generic_po [list w $rg_w l $rg_l] 0 0] rinst rfb
-    set xr [expr {$xs1 - 1.5 - [lindex $rfb 2]}]
-    ::obl::moveinst $rinst $rfb $xr 0
-    set rl2 [expr {$rg_l / 2.0}]
-
-    # gate straps: top and bottom bars over the poly contacts, left strip
-    set ytop [expr {max($h + 0.39, $rl2 + 1.0)}]
-    ::obl::P m1 $xs1 [expr {$h + 0.16}] [expr {$hx - 0.095}] [expr {$h + 0.39}]
-    ::obl::P m1 $xs1 [expr {-($h + 0.39)}] [expr {$hx - 0.095}] [expr {-($h + 0.16)}]
-    ::obl::P m1 $xs1 [expr {-($h + 0.39)}] $xs2 $ytop
-    # resistor top head -> gate strip
-    ::obl::P m1 $xr [expr {$rl2 + 0.3}] $xs2 [expr {$rl2 + 1.0}]
-    # resistor bottom head -> gate port
-    set xg0 [expr {$xr + [lindex $rfb 0] - 2.0}]
-    ::obl::P m1 $xg0 [expr {-($rl2 + 1.0)}] $xr [expr {-($rl2 + 0.3)}]
-
-    # drains (odd stripes) and sources (even stripes)
+    P m1 $xs1 [expr {$h + 0.16}] [expr {$hx - 0.095}] [expr {$h + 0.39}]
+    P m1 $xs1 [expr {-($h + 0.39)}] [expr {$hx - 0.095}] [expr {-($h + 0.16)}]
+    P m1 $xs1 [expr {min($ylo, -($h + 0.39))}] $xs2 [expr {$h + 0.39}]
     for {set k 0} {$k <= $nf} {incr k} {
         set xk [expr {($k - $nf / 2.0) * $p}]
         # met1 overhang of the via along the stripe (via.5a), then the via
         if {$k % 2} {
-            ::obl::P m1 [expr {$xk - 0.13}] 0.21 [expr {$xk + 0.13}] [expr {$h - 0.06}]
-            ::obl::P via1 [expr {$xk - 0.13}] 0.3 [expr {$xk + 0.13}] [expr {$h - 0.15}]
+            P m1 [expr {$xk - 0.13}] 0.21 [expr {$xk + 0.13}] [expr {$h - 0.06}]
+            P via1 [expr {$xk - 0.13}] 0.3 [expr {$xk + 0.13}] [expr {$h - 0.15}]
         } else {
-            ::obl::P m1 [expr {$xk - 0.13}] [expr {-($h - 0.06)}] [expr {$xk + 0.13}] -0.21
-            ::obl::P via1 [expr {$xk - 0.13}] [expr {-($h - 0.15)}] [expr {$xk + 0.13}] -0.3
+            P m1 [expr {$xk - 0.13}] [expr {-($h - 0.06)}] [expr {$xk + 0.13}] -0.21
+            P via1 [expr {$xk - 0.13}] [expr {-($h - 0.15)}] [expr {$xk + 0.13}] -0.3
         }
     }
-    set xd2 [expr {$gx + 3.0}]
-    ::obl::P m2 [expr {-$hx - 0.23}] 0.3 $xd2 [expr {$h - 0.15}]
+    P m2 [expr {min($xdl, -$hx - 0.23)}] 0.3 [expr {max($xdr, $hx + 0.23)}] [expr {$h - 0.15}]
     # guard ring (met1 on its bottom side) to the source bar
-    ::obl::P m1 [expr {-$hx - 0.4}] [expr {-($h + 0.915)}] [expr {$hx + 0.4}] [expr {-($h + 0.655)}]
-    ::obl::P via1 [expr {-$hx}] [expr {-($h + 0.915)}] $hx [expr {-($h + 0.655)}]
-    ::obl::P m2 [expr {-$hx - 0.23}] [expr {-($h + 0.915)}] [expr {$hx + 0.23}] -0.3
+    P m1 [expr {-$hx - 0.4}] [expr {-($h + 0.915)}] [expr {$hx + 0.4}] [expr {-($h + 0.655)}]
+    P via1 [expr {-$hx}] [expr {-($h + 0.915)}] $hx [expr {-($h + 0.655)}]
+    P m2 [expr {-$hx - 0.23}] [expr {-($h + 0.915)}] [expr {$hx + 0.23}] -0.3
+    return [dict create wf $wf h $h hx $hx gx $gx xs1 $xs1 xs2 $xs2 fb $fb \
+        ybot [expr {-($h + 0.915)}] ytop [expr {$h + 0.39}]]
+}
+
+# ---- 1. gain cell ------------------------------------------------------------
+# nfet_01v8 W / nf / L (da_amp XM1: W=100 nf=40 L=0.15, fingers of 2.5 um),
+# strapped (see ::obl::nfet_core), guard ring to vss.  Series gate resistor
+# (da_amp XRg1): rg_n segments of res_high_po rg_w x rg_l in parallel, below the
+# transistor; their top heads are joined by a met1 bar that the gate strip
+# reaches, their bottom heads by a met1 bar that is the gate port.  The
+# resistors' guard ring (met1 on its right side) is tied to vss, so their body
+# terminal is vss as in da_amp.
+# Ports: drain (met2), gate (met1, before the gate resistor), vss (met2).
+proc gain_cell_draw {name {W 100} {nf 40} {L 0.15} {rg_w 5.73} {rg_l 0.51} {rg_n 8}} {
+    ::obl::newcell $name
+    lassign [::obl::hipo $rg_w] rtype rextra
+    # resistor array first (its size sets where the gate strip ends)
+    lassign [::obl::dev $rtype [dict merge [list w $rg_w l $rg_l nx $rg_n viagr 100] $rextra] 0 0] rinst rfb
+    set wf [::obl::g [expr {double($W) / $nf}]]
+    set h [expr {$wf / 2.0}]
+    set yr [expr {-($h + 0.915) - 1.5 - [lindex $rfb 3]}]
+    ::obl::moveinst $rinst $rfb 0 $yr
+    lassign [::obl::head_y $rg_l] hy1 hy2
+    set pitch [expr {$rg_w + 0.48}]
+    set xa [expr {-($rg_n - 1) / 2.0 * $pitch - ($rg_w / 2.0 - 0.2)}]
+    set xb [expr {-$xa}]
+    # top heads bar (gate side) and bottom heads bar (gate port)
+    ::obl::P m1 $xa [expr {$yr + $hy1}] $xb [expr {$yr + $hy2}]
+    ::obl::P m1 $xa [expr {$yr - $hy2}] $xb [expr {$yr - $hy1}]
+
+    set xd2 [expr {($nf / 2.0) * ($L + 0.33) + 0.655 + 3.0}]
+    set n [::obl::nfet_core $W $nf $L [expr {$yr + $hy1}] 0 $xd2]
+    dict with n {}
+    if {$xs1 < $xa} { error "gain_cell_draw: the gate resistor array is narrower than the transistor" }
+    # resistor guard ring (met1, right side) -> transistor guard ring / vss
+    set xg [lindex $rfb 2]
+    ::obl::P m1 [expr {$hx + 0.4}] $ybot [expr {$xg + 0.145}] [expr {$ybot + 0.26}]
+    ::obl::P m1 [expr {$xg - 0.145}] $yr [expr {$xg + 0.145}] [expr {$ybot + 0.26}]
 
     ::obl::pin drain m2 1 [expr {$xd2 - 1.0}] 0.3 $xd2 [expr {$h - 0.15}]
-    ::obl::pin gate  m1 2 $xg0 [expr {-($rl2 + 1.0)}] [expr {$xg0 + 1.0}] [expr {-($rl2 + 0.3)}]
-    ::obl::pin vss   m2 3 [expr {-$hx}] [expr {-($h + 0.915)}] [expr {-$hx + 1.0}] [expr {-($h + 0.655)}]
+    ::obl::pin gate  m1 2 $xa [expr {$yr - $hy2}] [expr {$xa + 1.0}] [expr {$yr - $hy1}]
+    ::obl::pin vss   m2 3 [expr {-$hx}] $ybot [expr {-$hx + 1.0}] [expr {$ybot + 0.26}]
     ::obl::finish
     return $name
 }
 
 # ---- 2. termination --------------------------------------------------------
-# n segments of res_high_po (kit width W, body length L) in parallel.
-# R = (345.8/(W+0.156) + 325 (L+0.247)/W) / n ; 5.73 x 2.24 x 4 -> 49.95 ohm.
-# Ports: a (top heads, met1), b (bottom heads, met1).
-proc termination_draw {name {W 5.73} {L 2.24} {n 4}} {
-    set type [::obl::hipo_variant $W]
+# n segments of res_high_po (width W, body length L) in parallel (da_amp
+# XRterm_g / XRterm_d: 3 x 5.73 x 1.36).
+# R = (345.8/(W+0.156) + 325 (L+0.247)/W) / n ; 5.73 x 1.36 x 3 -> 49.97 ohm.
+# Ports: a (top heads, met1), b (bottom heads, met1).  The resistors' own guard
+# ring is left to the substrate (the cell has no vss port).
+proc termination_draw {name {W 5.73} {L 1.36} {n 3}} {
+    lassign [::obl::hipo $W] type extra
     ::obl::newcell $name
-    ::obl::dev $type [list w $W l $L nx $n] 0 0
+    ::obl::dev $type [dict merge [list w $W l $L nx $n] $extra] 0 0
     set pitch [expr {$W + 0.48}]
     set xa [expr {-($n - 1) / 2.0 * $pitch - ($W / 2.0 - 0.2)}]
     set xb [expr {-$xa}]
-    set y1 [expr {$L / 2.0 + 0.3}]
-    set y2 [expr {$L / 2.0 + 1.7}]
+    lassign [::obl::head_y $L] y1 y2
     ::obl::P m1 $xa $y1 $xb $y2
     ::obl::P m1 $xa [expr {-$y2}] $xb [expr {-$y1}]
     ::obl::pin a m1 1 $xa $y1 [expr {$xa + 1.0}] $y2
@@ -202,194 +246,175 @@ proc termination_draw {name {W 5.73} {L 2.24} {n 4}} {
     return $name
 }
 
-# ---- 3. MiM capacitor array (dc_block, decap) ------------------------------
-# nx x ny cap_mim_m3_1 of w x l (2..30 um).  Bottom plates share one met3
-# plate under the array; top plates (met4) are joined by met4 bridges between
-# rows and a met4 bar above the array.  C = 2 fF/um2 (w+0.15)(l+0.15) each.
-# Ports: top (met4), bottom (met3).
-proc mim_draw {name {w 30} {l 30} {nx 1} {ny 1}} {
-    if {$w < 2 || $w > 30 || $l < 2 || $l > 30} { error "mim_draw: w, l must be 2..30 um" }
-    ::obl::newcell $name
+# ---- 3. MiM capacitor array (dc_block, decap, and inside gate_bias) ---------
+# nx x ny cap_mim_m3_1 of w x l (2..30 um), first capacitor centred at (x0, y0).
+# Bottom plates share one met3 plate under the array; top plates (met4) are
+# joined by met4 bridges between rows and a met4 bar above the array.
+# C = 2 fF/um2 (w+0.15)(l+0.15) each.  Returns {bx1 by1 bar_y1 bar_y2}: the
+# lower-left corner of the met3 plate and the y range of the met4 bar.
+proc ::obl::mim_array {w l nx ny x0 y0} {
+    if {$w < 2 || $w > 30 || $l < 2 || $l > 30} { error "mim: w, l must be 2..30 um" }
+    if {$nx < 1 || $ny < 1} { error "mim: nx, ny must be >= 1" }
     set px [expr {$w + 1.86 + 2.0}]
     set py [expr {$l + 0.4 + 2.0}]
     for {set i 0} {$i < $nx} {incr i} {
         for {set j 0} {$j < $ny} {incr j} {
-            ::obl::dev sky130_fd_pr__cap_mim_m3_1 [list w $w l $l] [expr {$i * $px}] [expr {$j * $py}]
+            dev sky130_fd_pr__cap_mim_m3_1 [list w $w l $l] [expr {$x0 + $i * $px}] [expr {$y0 + $j * $py}]
         }
     }
-    # shared bottom plate
-    set bx1 [expr {-($w / 2.0 + 0.93)}]
-    set bx2 [expr {($nx - 1) * $px + $w / 2.0 + 0.93}]
-    set by1 [expr {-($l / 2.0 + 0.2)}]
-    set by2 [expr {($ny - 1) * $py + $l / 2.0 + 0.2}]
-    ::obl::P m3 $bx1 $by1 $bx2 $by2
-    # top plates: bridges between rows, stubs to a bar above the array
+    set bx1 [expr {$x0 - ($w / 2.0 + 0.93)}]
+    set bx2 [expr {$x0 + ($nx - 1) * $px + $w / 2.0 + 0.93}]
+    set by1 [expr {$y0 - ($l / 2.0 + 0.2)}]
+    set by2 [expr {$y0 + ($ny - 1) * $py + $l / 2.0 + 0.2}]
+    P m3 $bx1 $by1 $bx2 $by2
     set tb [expr {$l / 2.0 - 0.195}]
-    set ybar [expr {($ny - 1) * $py + $l / 2.0 + 1.5}]
+    set ybar [expr {$y0 + ($ny - 1) * $py + $l / 2.0 + 1.5}]
     for {set i 0} {$i < $nx} {incr i} {
-        set cx [expr {$i * $px}]
-        ::obl::P m4 [expr {$cx - $w / 4.0}] $tb [expr {$cx + $w / 4.0}] [expr {($ny - 1) * $py + $l / 2.0 + 1.6}]
+        set cx [expr {$x0 + $i * $px}]
+        P m4 [expr {$cx - $w / 4.0}] [expr {$y0 + $tb}] [expr {$cx + $w / 4.0}] [expr {$ybar + 0.1}]
         for {set j 0} {$j < $ny - 1} {incr j} {
-            ::obl::P m4 [expr {$cx - $w / 4.0}] [expr {$j * $py + $tb - 0.5}] \
-                [expr {$cx + $w / 4.0}] [expr {($j + 1) * $py - $tb + 0.5}]
+            P m4 [expr {$cx - $w / 4.0}] [expr {$y0 + $j * $py + $tb - 0.5}] \
+                [expr {$cx + $w / 4.0}] [expr {$y0 + ($j + 1) * $py - $tb + 0.5}]
         }
     }
-    ::obl::P m4 [expr {-$w / 4.0}] $ybar [expr {($nx - 1) * $px + $w / 4.0}] [expr {$ybar + 3.0}]
-    ::obl::pin top    m4 1 [expr {-$w / 4.0}] $ybar [expr {-$w / 4.0 + 2.0}] [expr {$ybar + 3.0}]
+    P m4 [expr {$x0 - $w / 4.0}] $ybar [expr {$x0 + ($nx - 1) * $px + $w / 4.0}] [expr {$ybar + 3.0}]
+    return [list $bx1 $by1 $ybar [expr {$ybar + 3.0}]]
+}
+
+# da_amp XCblk_in/out, XCdec_vdd: 24 x 30 x 30 (nx 6, ny 4) = 43.6 pF.
+# Ports: top (met4), bottom (met3).
+proc mim_draw {name {w 30} {l 30} {nx 6} {ny 4}} {
+    ::obl::newcell $name
+    lassign [::obl::mim_array $w $l $nx $ny 0 0] bx1 by1 yb1 yb2
+    ::obl::pin top    m4 1 [expr {-$w / 4.0}] $yb1 [expr {-$w / 4.0 + 2.0}] $yb2
     ::obl::pin bottom m3 2 $bx1 $by1 [expr {$bx1 + 2.0}] [expr {$by1 + 2.0}]
     ::obl::finish
     return $name
 }
 
 # ---- 4. gate bias ----------------------------------------------------------
-# Divider vdd -> bias -> vss from ntop + nbot equal res_high_po segments (W x L)
-# snaked in series, bias = vdd * nbot / (ntop + nbot); bias decoupled to vss by
-# one cap_mim_m3_1 (cw x cl).  5/4 segments of 1.41 x 10: 9 x 2.58 kohm,
-# bias = 0.8 V at vdd = 1.8 V, 78 uA; C = 1.82 pF.
-# Ports: vdd, bias, vss (met1).
-proc gate_bias_draw {name {ntop 5} {nbot 4} {W 1.41} {L 10} {cw 30} {cl 30}} {
-    set type [::obl::hipo_variant $W]
-    set n [expr {$ntop + $nbot}]
-    if {$ntop < 1 || $nbot < 1} { error "gate_bias_draw: ntop, nbot >= 1" }
+# The current mirror's reference of da_amp: XRref res_high_po rw x rl from vdd to
+# bias (W=1 L=6.2, ~2.4 kohm), XMbias diode-connected nfet_01v8 W / nf / L
+# (10 / 5 / 0.15) from bias to vss, XCdec_bias cnx x cny cap_mim_m3_1 cw x cl
+# (6 x 4 of 30 x 30) from bias (met4 top plates) to vss (met3 bottom plate).
+# Layout: resistor (vertical) left of the transistor, its bottom head on the
+# transistor's gate strip; gate strip and drain bar joined by a via (diode);
+# via stacks from the drain bar (met2 -> met4) and the source bar (met2 -> met3)
+# to the MiM array on the right.  The resistor's guard ring (met1 on its bottom
+# side) is tied to the transistor's guard ring (vss).
+# Ports: vdd (met1, resistor top head), bias (met2, drain bar), vss (met2).
+proc gate_bias_draw {name {rw 1} {rl 6.2} {W 10} {nf 5} {L 0.15} {cw 30} {cl 30} {cnx 6} {cny 4}} {
     ::obl::newcell $name
-    lassign [::obl::dev $type [list w $W l $L nx $n] 0 0] rinst rfb
-    set pitch [expr {$W + 0.48}]
-    set hw [expr {$W / 2.0 - 0.2}]
-    set y1 [expr {$L / 2.0 + 0.3}]
-    set y2 [expr {$L / 2.0 + 1.7}]
-    proc ::obl::xc {i} "expr {(\$i - ($n - 1) / 2.0) * $pitch}"
-    for {set i 0} {$i < $n - 1} {incr i} {
-        set xa [expr {[::obl::xc $i] - $hw}]
-        set xb [expr {[::obl::xc [expr {$i + 1}]] + $hw}]
-        if {$i % 2 == 0} {
-            ::obl::P m1 $xa [expr {-$y2}] $xb [expr {-$y1}]
-        } else {
-            ::obl::P m1 $xa $y1 $xb $y2
-        }
-    }
-    # free ends and the bias junction
-    set x0 [::obl::xc 0]
-    ::obl::pin vdd m1 1 [expr {$x0 - $hw}] $y1 [expr {$x0 + $hw}] $y2
-    set jb [expr {$ntop - 1}]
-    set sb [expr {($jb % 2 == 0) ? -1 : 1}]
-    set xj [expr {([::obl::xc $jb] + [::obl::xc [expr {$jb + 1}]]) / 2.0}]
-    set yj1 [expr {$sb < 0 ? -$y2 : $y1}]
-    set yj2 [expr {$sb < 0 ? -$y1 : $y2}]
-    ::obl::pin bias m1 2 [expr {$xj - 0.5}] $yj1 [expr {$xj + 0.5}] $yj2
-    set last [expr {$n - 1}]
-    set sl [expr {(($n - 2) % 2 == 0) ? 1 : -1}]   ;# free end of the last segment
-    set xl [::obl::xc $last]
-    set yl1 [expr {$sl < 0 ? -$y2 : $y1}]
-    set yl2 [expr {$sl < 0 ? -$y1 : $y2}]
-    ::obl::pin vss m1 3 [expr {$xl - $hw}] $yl1 [expr {$xl + $hw}] $yl2
+    set wf [::obl::g [expr {double($W) / $nf}]]
+    set h [expr {$wf / 2.0}]
+    set hx [expr {$nf / 2.0 * ($L + 0.33)}]
+    set gx [expr {$hx + 0.655}]
+    set xs1 [expr {-($gx + 0.9)}]
+    set xs2 [expr {-($gx + 0.5)}]
+    set xd [expr {$gx + 1.5}]                  ;# via stacks start here
+    set n [::obl::nfet_core $W $nf $L 0 [expr {$xs1 - 0.015}] $xd]
+    # diode: via1 on the gate strip under the drain bar
+    set xv [expr {($xs1 + $xs2) / 2.0}]
+    ::obl::P via1 [expr {$xv - 0.13}] 0.43 [expr {$xv + 0.13}] 0.69
 
-    # decoupling MiM to the right
-    set xcap [expr {[lindex $rfb 2] + 3.0 + $cw / 2.0 + 0.93}]
-    ::obl::dev sky130_fd_pr__cap_mim_m3_1 [list w $cw l $cl] $xcap 0
-    set ym1 [expr {($yj1 + $yj2) / 2.0 - 0.5}]
-    set ym2 [expr {$ym1 + 1.0}]
-    # bias: via stack met1 -> met4 on the junction bar, met4 to the top plate
-    set xe [::obl::stack $xj [expr {$ym1 + 0.5}] 1 4]
-    ::obl::P m4 [expr {$xe - 0.6}] $ym1 [expr {$xcap}] $ym2
-    # vss: via stack met1 -> met3 on the free end, met3 to the bottom plate
-    set yv1 [expr {($yl1 + $yl2) / 2.0 - 0.5}]
-    set yv2 [expr {$yv1 + 1.0}]
-    set xe [::obl::stack $xl [expr {$yv1 + 0.5}] 1 3]
-    ::obl::P m3 [expr {$xe - 0.6}] $yv1 [expr {$xcap - $cw / 2.0}] $yv2
+    # reference resistor, left; bottom head centred on y = 0
+    lassign [::obl::hipo $rw] rtype rextra
+    lassign [::obl::dev $rtype [dict merge [list w $rw l $rl viagb 100] $rextra] 0 0] rinst rfb
+    lassign [::obl::head_y $rl] hy1 hy2
+    set yr [expr {($hy1 + $hy2) / 2.0}]
+    set xr [expr {$xs1 - 1.0 - [lindex $rfb 2]}]
+    ::obl::moveinst $rinst $rfb $xr $yr
+    set hw [expr {$rw / 2.0 - 0.2}]
+    # bottom head -> gate strip (bias)
+    ::obl::P m1 [expr {$xr - $hw}] -0.35 $xs2 0.35
+    # resistor guard ring bottom side -> transistor guard ring (vss)
+    set yg [expr {$yr + [lindex $rfb 1]}]
+    set ybot [dict get $n ybot]
+    ::obl::P m1 [expr {$xr - 0.3}] $ybot [expr {-$hx - 0.4}] [expr {$ybot + 0.26}]
+    ::obl::P m1 [expr {$xr - 0.3}] $ybot [expr {$xr + 0.3}] [expr {$yg + 0.1}]
+
+    # MiM array on the right, first capacitor centred at (xcap, 0)
+    set xcap [expr {$xd + 6.0 + $cw / 2.0 + 0.93}]
+    ::obl::mim_array $cw $cl $cnx $cny $xcap 0
+    # bias: drain bar -> met2 pad -> stack to met4 -> first top plate
+    ::obl::P m2 $xd 0.3 [expr {$xd + 1.2}] 1.5
+    set xe [::obl::stack [expr {$xd + 0.6}] 0.9 2 4]
+    ::obl::P m4 [expr {$xe - 0.6}] 0.4 $xcap 1.4
+    # vss: source bar -> met2 -> stack to met3 -> bottom plate
+    ::obl::P m2 [expr {$hx + 0.23}] $ybot [expr {$xd + 1.2}] [expr {$ybot + 1.2}]
+    set xe [::obl::stack [expr {$xd + 0.6}] [expr {$ybot + 0.6}] 2 3]
+    ::obl::P m3 [expr {$xe - 0.6}] $ybot [expr {$xcap - $cw / 2.0}] [expr {$ybot + 1.2}]
+
+    ::obl::pin vdd  m1 1 [expr {$xr - $hw}] [expr {$yr + $hy1}] [expr {$xr + $hw}] [expr {$yr + $hy2}]
+    ::obl::pin bias m2 2 $xd 0.3 [expr {$xd + 1.2}] 1.5
+    ::obl::pin vss  m2 3 [expr {-$hx}] $ybot [expr {-$hx + 1.0}] [expr {$ybot + 0.26}]
     ::obl::finish
     return $name
 }
 
 # ---- 5. square spiral ------------------------------------------------------
-# Centre line: starts at the inner end (-r0,-r0), r0 = din/2 + width/2, and
-# runs east, north, west, south, ... ; segment k is 2 r0 + floor(k/2) p long,
-# p = width + spacing; 4*turns segments (turns in quarter steps).  So the two
-# innermost east/west-running sides are din apart (inner edges); the innermost
-# north/south-running sides are din + p apart.
-proc spiral_points {turns width spacing din} {
-    set nseg [expr {round(4.0 * $turns)}]
-    if {abs($nseg - 4.0 * $turns) > 1e-9 || $nseg < 2} { error "turns must be a multiple of 0.25, >= 0.5" }
-    set r0 [expr {$din / 2.0 + $width / 2.0}]
-    set p  [expr {$width + $spacing}]
-    set x [expr {-$r0}]; set y [expr {-$r0}]
-    set pts [list [list $x $y]]
-    set dirs {{1 0} {0 1} {-1 0} {0 -1}}
-    for {set k 0} {$k < $nseg} {incr k} {
-        set len [expr {2.0 * $r0 + ($k / 2) * $p}]
-        lassign [lindex $dirs [expr {$k % 4}]] dx dy
-        set x [expr {$x + $dx * $len}]
-        set y [expr {$y + $dy * $len}]
-        lappend pts [list $x $y]
+# Draws the spiral of lib/spiral.tcl for geom (dict turns width spacing din
+# metal): the centre-line path of spiral::segments, outer terminal first,
+# winding inwards counter-clockwise (E, N, W, S, ...), each segment painted
+# width wide and extended width/2 past both of its end points (square corners
+# and ends).  The outer terminal sits at (-d/2, -d/2), d = dout - width, so the
+# drawn outline is dout x dout centred on (0,0) and the opening is din both ways
+# for whole and half turns.  With a quarter turn left over (1.25, 2.75 ...) the
+# same path has an opening of din - (width+spacing)/2 one way: lib/spiral.tcl's
+# dout formula assumes whole or half turns, and the geometry check says so.
+#   metal met5: spiral met5, underpass met4, vias via4, lead rm5
+#   metal met4: spiral met4, underpass met3, vias via3, lead rm4
+# Outer lead: 1 um of metal resistor in line with the first segment (extracts as
+# sky130_fd_pr__res_generic_m5, W = width, L = 1) into pad "a" (width x width).
+# Inner end: a via down to an underpass that leaves the spiral on the outer side
+# of the last segment (to the right of its direction) and rises 3 um outside
+# the outline into pad "b".
+proc spiral_draw {name geom} {
+    set m [spiral::model $geom]
+    set segs [spiral::segments $geom]
+    switch -- [dict get $m metal] {
+        met5 { set M m5; set U m4; set V via4; set R rm5 }
+        met4 { set M m4; set U m3; set V via3; set R rm4 }
     }
-    return $pts
-}
-
-# Figures of the spiral as declared (computed from the construction above).
-proc spiral_model {turns width spacing din} {
-    set pts [spiral_points $turns $width $spacing $din]
-    set len 0.0
-    set hw [expr {$width / 2.0}]
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    foreach a [lrange $pts 0 end-1] b [lrange $pts 1 end] {
-        lassign $a ax ay; lassign $b bx by
-        set len [expr {$len + abs($bx - $ax) + abs($by - $ay)}]
-        set x1 [expr {min($x1, $ax - $hw, $bx - $hw)}]
-        set x2 [expr {max($x2, $ax + $hw, $bx + $hw)}]
-        set y1 [expr {min($y1, $ay - $hw, $by - $hw)}]
-        set y2 [expr {max($y2, $ay + $hw, $by + $hw)}]
+    set w [dict get $m width]
+    if {$w < 1.6 || [dict get $m spacing] < 1.6} {
+        error "spiral_draw: width and spacing must be >= 1.6 um (met5.1/met5.2)"
     }
-    return [dict create turns $turns width $width spacing $spacing din $din \
-        segments [expr {[llength $pts] - 1}] length $len \
-        dout [expr {max($x2 - $x1, $y2 - $y1)}] dout_x [expr {$x2 - $x1}] dout_y [expr {$y2 - $y1}]]
-}
-
-# Draw the spiral as cell $name.  metal: met5 (underpass met4, via4, lead rm5)
-# or met4 (underpass met3, via3, lead rm4).  The outer end continues 1 um as
-# metal-resistor (extracts as sky130_fd_pr__res_generic_m5, W = width, L = 1)
-# into pad "a"; the inner end drops through vias to an underpass that runs
-# south under the turns to pad "b".
-proc spiral_draw {name turns width spacing din {metal met5}} {
-    switch -- $metal {
-        met5 - m5 { set M m5; set U m4; set V via4; set R rm5 }
-        met4 - m4 { set M m4; set U m3; set V via3; set R rm4 }
-        default { error "spiral_draw: metal must be met5 or met4" }
-    }
-    if {$width < 1.6 || $spacing < 1.6} { error "spiral_draw: width and spacing must be >= 1.6 um (met5.1/met5.2)" }
-    set pts [spiral_points $turns $width $spacing $din]
+    if {[dict get $m turns] < 1} { error "spiral_draw: at least one turn (below that the spiral has no opening din)" }
     ::obl::newcell $name
-    set hw [expr {$width / 2.0}]
-    set ymin 1e9
-    foreach a [lrange $pts 0 end-1] b [lrange $pts 1 end] {
-        lassign $a ax ay; lassign $b bx by
-        ::obl::P $M [expr {min($ax,$bx) - $hw}] [expr {min($ay,$by) - $hw}] \
-                    [expr {max($ax,$bx) + $hw}] [expr {max($ay,$by) + $hw}]
-        set ymin [expr {min($ymin, $ay - $hw, $by - $hw)}]
+    set hw [expr {$w / 2.0}]
+    set d [expr {[dict get $m dout] - $w}]
+    set x [expr {-$d / 2.0}]; set y $x
+    set x0 $x; set y0 $y
+    set dirs {{1 0} {0 1} {-1 0} {0 -1}}
+    set k 0
+    foreach len $segs {
+        if {$len <= 0} { error "spiral_draw: segment $k has length $len (din too small for the turns)" }
+        lassign [lindex $dirs [expr {$k % 4}]] dx dy
+        set nx [expr {$x + $dx * $len}]; set ny [expr {$y + $dy * $len}]
+        ::obl::P $M [expr {min($x,$nx) - $hw}] [expr {min($y,$ny) - $hw}] \
+                    [expr {max($x,$nx) + $hw}] [expr {max($y,$ny) + $hw}]
+        set x $nx; set y $ny
+        incr k
     }
-    # outer lead: 1 um of metal resistor, then pad a (width x width)
-    lassign [lindex $pts end-1] px py
-    lassign [lindex $pts end] ex ey
-    set dx [expr {$ex > $px ? 1 : ($ex < $px ? -1 : 0)}]
-    set dy [expr {$ey > $py ? 1 : ($ey < $py ? -1 : 0)}]
-    set sx [expr {$ex + $dx * $hw}]; set sy [expr {$ey + $dy * $hw}]
-    set tx [expr {$sx + $dx * 1.0}]; set ty [expr {$sy + $dy * 1.0}]
-    if {$dx == 0} {
-        ::obl::P $R [expr {$ex - $hw}] $sy [expr {$ex + $hw}] $ty
-        ::obl::P $M [expr {$ex - $hw}] $ty [expr {$ex + $hw}] [expr {$ty + $dy * $width}]
-        ::obl::pin a $M 1 [expr {$ex - $hw}] [expr {min($ty, $ty + $dy * $width)}] [expr {$ex + $hw}] [expr {max($ty, $ty + $dy * $width)}]
-    } else {
-        ::obl::P $R $sx [expr {$ey - $hw}] $tx [expr {$ey + $hw}]
-        ::obl::P $M $tx [expr {$ey - $hw}] [expr {$tx + $dx * $width}] [expr {$ey + $hw}]
-        ::obl::pin a $M 1 [expr {min($tx, $tx + $dx * $width)}] [expr {$ey - $hw}] [expr {max($tx, $tx + $dx * $width)}] [expr {$ey + $hw}]
-    }
-    # inner end: via down, underpass south, via up into pad b
-    lassign [lindex $pts 0] ix iy
+    # outer lead, opposite to the first segment's direction (west)
+    set xl [expr {$x0 - $hw}]
+    ::obl::P $R [expr {$xl - 1.0}] [expr {$y0 - $hw}] $xl [expr {$y0 + $hw}]
+    ::obl::P $M [expr {$xl - 1.0 - $w}] [expr {$y0 - $hw}] [expr {$xl - 1.0}] [expr {$y0 + $hw}]
+    ::obl::pin a $M 1 [expr {$xl - 1.0 - $w}] [expr {$y0 - $hw}] [expr {$xl - 1.0}] [expr {$y0 + $hw}]
+    # inner end (x, y): via down, underpass to the right of the last direction
+    lassign [lindex $dirs [expr {($k - 1) % 4}]] dx dy
+    set ux $dy; set uy [expr {-$dx}]
+    set reach [expr {$d / 2.0 + $hw + 3.0 + $hw}]   ;# centre of pad b from the spiral centre
+    set bx [expr {$ux != 0 ? $ux * $reach : $x}]
+    set by [expr {$uy != 0 ? $uy * $reach : $y}]
     set vi [expr {$hw - 0.3}]
-    ::obl::P $V [expr {$ix - $vi}] [expr {$iy - $vi}] [expr {$ix + $vi}] [expr {$iy + $vi}]
-    set yb [expr {$ymin - 3.0 - $hw}]
-    ::obl::P $U [expr {$ix - $hw}] [expr {$yb - $hw}] [expr {$ix + $hw}] [expr {$iy + $hw}]
-    ::obl::P $M [expr {$ix - $hw}] [expr {$yb - $hw}] [expr {$ix + $hw}] [expr {$yb + $hw}]
-    ::obl::pin b $M 2 [expr {$ix - $hw}] [expr {$yb - $hw}] [expr {$ix - $hw + 0.2}] [expr {$yb + $hw}]
-    ::obl::P $V [expr {$ix - $vi}] [expr {$yb - $vi}] [expr {$ix + $vi}] [expr {$yb + $vi}]
+    ::obl::P $V [expr {$x - $vi}] [expr {$y - $vi}] [expr {$x + $vi}] [expr {$y + $vi}]
+    ::obl::P $U [expr {min($x,$bx) - $hw}] [expr {min($y,$by) - $hw}] \
+                [expr {max($x,$bx) + $hw}] [expr {max($y,$by) + $hw}]
+    ::obl::P $M [expr {$bx - $hw}] [expr {$by - $hw}] [expr {$bx + $hw}] [expr {$by + $hw}]
+    ::obl::P $V [expr {$bx - $vi}] [expr {$by - $vi}] [expr {$bx + $vi}] [expr {$by + $vi}]
+    ::obl::pin b $M 2 [expr {$bx - $hw}] [expr {$by - $hw}] [expr {$bx - $hw + 0.2}] [expr {$by + $hw}]
     ::obl::finish
     return $name
 }

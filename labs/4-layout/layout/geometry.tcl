@@ -1,11 +1,12 @@
-# Lab 4 flow: geometry check of the drawn spiral (tclsh 8.6).
+# Lab 4 flow: geometry check of the drawn spirals (tclsh 8.6).
 #
-#   tclsh geometry.tcl <spiral.mag> <declared.tcl>
+#   tclsh geometry.tcl <builddir> <spiral_table.tcl>
 #
-# Reads the spiral back from the built layout file -- the paint tiles Magic
-# wrote, not the parameters -- and compares it with the declared parameters
-# (variable spiral_params in declared.tcl, written by the sandbox from the
-# student's script: turns width spacing din ?metal?).
+# For every row of the spiral table (variable spiral_table: name -> {turns width
+# spacing din metal}, written by the driver from spirals.csv) reads the spiral
+# back from the built layout file spiral_<name>.mag -- the paint tiles Magic
+# wrote, not the parameters -- and compares it with the row and with the lumped
+# model the row feeds (lib/spiral.tcl, spiral::model).
 #
 # Measurement (all from the .mag tiles of the spiral metal plane):
 #   body      the largest connected piece of spiral-metal tiles (metal5 + via4
@@ -14,20 +15,22 @@
 #             in the open centre; every metal run a ray crosses is one side.
 #   turns     sides crossed / 4
 #   width     run lengths along the rays (the one furthest from declared shown)
-#   spacing   gaps between successive runs on a ray (idem)
+#   spacing   gaps between successive runs on a ray (idem; not reported below
+#             1.25 turns, where no ray crosses two runs)
 #   din       inner opening, min of (E+W, N+S) distances to the first runs
 #   dout      max side of the body's bounding box
 #   length    centre-line length = body area / width - width (square ends)
-# Declared: turns, width, spacing, din as given; dout and length from the
-# lab's construction (spiral_model in cells.tcl) for the declared parameters.
-# Prints RESULT geom <param> <drawn> <declared> for each and
-#   RESULT geometry pass | RESULT geometry fail "<param drawn x declared y>; ..."
+# Declared: turns, width, spacing, din from the table; dout and length from
+# spiral::model (lib/spiral.tcl) for the row.
+# Prints for each spiral RESULT geom <spiral> <param> <drawn> <declared> <tol>
+# and RESULT geometry <spiral> pass | RESULT geometry <spiral> fail "<why>",
+# then RESULT geometry pass|fail for all.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here cells.tcl]
+source [file join $here .. .. .. lib spiral.tcl]
+source [file join $here schematics.tcl]
 
 namespace eval ::obl::geom {}
-
 proc ::obl::geom::read_mag {path} {
     set f [open $path]; set text [read $f]; close $f
     set unit 0.01                  ;# sky130A lambda (um) without magscale
@@ -149,46 +152,59 @@ proc ::obl::geom::worst {vals target} {
     return $w
 }
 
-proc ::obl::geom::check {magfile decl} {
+proc ::obl::geom::check {cell magfile decl} {
     foreach k {turns width spacing din} {
-        if {![dict exists $decl $k]} { puts "RESULT geometry fail \"declared parameters lack $k\""; return 0 }
+        if {![dict exists $decl $k]} { puts "RESULT geometry $cell fail \"declared parameters lack $k\""; return 0 }
     }
-    set metal [expr {[dict exists $decl metal] ? [dict get $decl metal] : "met5"}]
-    dict with decl {}
-    if {[catch {measure $magfile $metal} m]} {
-        puts "RESULT geometry fail \"$m\""
+    if {![file exists $magfile]} { puts "RESULT geometry $cell fail \"no cell $cell\""; return 0 }
+    if {[catch {spiral::model $decl} model]} {
+        puts "RESULT geometry $cell fail \"[string map {\" '} $model]\""
         return 0
     }
-    set model [spiral_model $turns $width $spacing $din]
+    if {[catch {measure $magfile [dict get $model metal]} m]} {
+        puts "RESULT geometry $cell fail \"[string map {\" '} $m]\""
+        return 0
+    }
     set tol [expr {2 * [dict get $m unit]}]
     set rows [list \
-        turns   [dict get $m turns] $turns 0.01 \
-        width   [worst [dict get $m widths] $width] $width $tol \
-        spacing [expr {[llength [dict get $m gaps]] ? [worst [dict get $m gaps] $spacing] : "none"}] $spacing $tol \
-        din     [dict get $m din] $din $tol \
+        turns   [dict get $m turns] [dict get $model turns] 0.01 \
+        width   [worst [dict get $m widths] [dict get $model width]] [dict get $model width] $tol \
+        spacing [expr {[llength [dict get $m gaps]] ? [worst [dict get $m gaps] [dict get $model spacing]] : "none"}] [dict get $model spacing] $tol \
+        din     [dict get $m din] [dict get $model din] $tol \
         dout    [dict get $m dout] [dict get $model dout] $tol \
         length  [dict get $m length] [dict get $model length] 0.05]
     set bad {}
     foreach {p drawn want tl} $rows {
+        # below 1.25 turns no ray crosses two runs: the spacing is not in the
+        # drawing (nor in dout), so there is nothing to compare
+        if {$p eq "spacing" && $drawn eq "none" && [dict get $model turns] < 1.25} continue
         set dr $drawn
         if {[string is double -strict $drawn]} { set dr [format %.3f $drawn] }
-        puts "RESULT geom $p $dr [format %.3f $want] [format %.3f $tl]"
+        puts "RESULT geom $cell $p $dr [format %.3f $want] [format %.3f $tl]"
         if {![string is double -strict $drawn] || abs($drawn - $want) > $tl} {
             lappend bad "$p drawn $dr declared [format %.3f $want]"
         }
     }
     if {[llength $bad]} {
-        puts "RESULT geometry fail \"[join $bad {; }]\""
+        puts "RESULT geometry $cell fail \"[join $bad {; }]\""
         return 0
     }
-    puts "RESULT geometry pass"
+    puts "RESULT geometry $cell pass"
     return 1
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq "geometry.tcl"} {
-    if {[llength $::argv] != 2} { puts stderr "usage: tclsh geometry.tcl spiral.mag declared.tcl"; exit 2 }
-    lassign $::argv mag decl
-    source $decl
-    if {![info exists spiral_params]} { puts "RESULT geometry fail \"no spiral_params declared\""; exit 1 }
-    exit [expr {[::obl::geom::check $mag $spiral_params] ? 0 : 1}]
+    if {[llength $::argv] != 2} { puts stderr "usage: tclsh geometry.tcl builddir spiral_table.tcl"; exit 2 }
+    lassign $::argv dir tbl
+    source $tbl
+    set ok 1
+    if {![info exists spiral_table] || ![dict size $spiral_table]} {
+        puts "RESULT geometry fail \"empty spiral table\""; exit 1
+    }
+    dict for {name geom} $spiral_table {
+        set cell [::obl::sch::spiral_cell $name]
+        if {![::obl::geom::check $cell [file join $dir $cell.mag] $geom]} { set ok 0 }
+    }
+    puts "RESULT geometry [expr {$ok ? "pass" : "fail"}]"
+    exit [expr {$ok ? 0 : 1}]
 }

@@ -2,14 +2,25 @@
 #
 #   tclsh labs/4-layout/layout/run_cell_checks.tcl <submission-folder> ?build-folder?
 #
-# <submission-folder> holds layout.tcl (and optionally schematics/<cell>.spice;
-# otherwise labs/4-layout/ref/schematics is used; and optionally a one-line
-# file `expect` naming the check that must fail: drc, lvs or geometry).
+# <submission-folder> holds layout.tcl and optionally
+#   spirals.csv            the spirals (name,turns,width,spacing,din,metal); else
+#                          labs/3-amplifier/ref/spirals.csv
+#   da_amp.sp              the amplifier whose devices the cells must match; else
+#                          labs/3-amplifier/ref/da_amp.sp
+#   schematics/<cell>.spice  replaces the generated LVS schematic of that cell
+#   expect                 one line naming the check that must fail: drc, lvs or geometry
 # build-folder defaults to <repo>/build/lab4/<submission-folder name>; it is
-# wiped first.  Steps, each in its own batch Magic / netgen / tclsh run:
+# wiped first.  The spiral table (spiral_table.tcl, passed to the sandbox as the
+# variable spiral_table) and the LVS schematics (schematics/, layout/schematics.tcl)
+# are generated there.  Cells: gain_cell termination dc_block decap gate_bias and
+# spiral_<name> for every row of the table.  Steps, each in its own batch
+# Magic / netgen / tclsh run:
 #   build (sandbox) -> drc (full deck) -> extract -> netgen LVS -> geometry
 # Prints the RESULT lines of every step, wall times
 #   RESULT time build|drc|extract|lvs|geometry|total <s>
+# the spiral table and the schematic deviations from da_amp
+#   RESULT spiral <name> {turns .. width .. spacing .. din .. metal ..}
+#   RESULT deviation <cell> <instance> <param> <da_amp> <drawn> "<why>"
 # and a summary
 #   RESULT check drc|lvs|geometry pass|fail
 #   RESULT failed_checks {<checks>}
@@ -21,8 +32,10 @@ set here [file dirname [file normalize [info script]]]
 set lab  [file dirname $here]
 set repo [file dirname [file dirname $lab]]
 source [file join $repo lib magic lvs.tcl]
+source [file join $repo lib spiral.tcl]
+source [file join $here schematics.tcl]
 
-set cells {gain_cell termination dc_block decap gate_bias spiral}
+set cells {gain_cell termination dc_block decap gate_bias}
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set env(PDK_ROOT) $pdk
 set rc_file [file join $pdk sky130A libs.tech magic sky130A.magicrc]
@@ -38,12 +51,50 @@ if {![file isfile [file join $sub layout.tcl]]} {
     puts "RESULT build error \"no layout.tcl in $sub\""
     exit 2
 }
-set schdir [file join $sub schematics]
-if {![file isdirectory $schdir]} { set schdir [file join $lab ref schematics] }
+# the submission's own spirals.csv / da_amp.sp, else Lab 3's reference
+proc input {name} {
+    global sub repo
+    set f [file join $sub $name]
+    if {[file isfile $f]} { return $f }
+    return [file join $repo labs 3-amplifier ref $name]
+}
 
 file delete -force $build
 file mkdir $build
 set T0 [clock milliseconds]
+
+# ---- spiral table and schematics -------------------------------------------
+set csv [input spirals.csv]
+if {[catch {
+    set spiral_table {}
+    foreach row [::spiral::read_csv $csv] {
+        set g {}
+        foreach k {turns width spacing din metal} { dict set g $k [dict get $row $k] }
+        ::spiral::model $g
+        dict set spiral_table [dict get $row name] $g
+    }
+    if {![dict size $spiral_table]} { error "no spirals" }
+} err]} {
+    puts "RESULT build error \"[file tail $csv]: [string map {\" '} $err]\""
+    exit 2
+}
+set f [open [file join $build spiral_table.tcl] w]
+puts $f "# from $csv"
+puts $f [list set spiral_table $spiral_table]
+close $f
+dict for {name g} $spiral_table {
+    puts "RESULT spiral $name [list $g]"
+    lappend cells [::obl::sch::spiral_cell $name]
+}
+set amp [input da_amp.sp]
+if {[catch {::obl::sch::write_all $amp $spiral_table [file join $build schematics]} devs]} {
+    puts "RESULT build error \"schematics from [file tail $amp]: [string map {\" '} $devs]\""
+    exit 2
+}
+foreach d $devs {
+    lassign $d c i p from to why
+    puts "RESULT deviation $c $i $p $from $to \"[string map {\" '} $why]\""
+}
 
 # run one Magic batch script; return the RESULT lines of its output
 proc magic_run {script logname} {
@@ -61,6 +112,7 @@ proc magic_run {script logname} {
 set env(OBL_BUILD) $build
 set env(OBL_CELLS) $cells
 set env(OBL_SUBMISSION) [file join $sub layout.tcl]
+set env(OBL_SPIRAL_TABLE) [file join $build spiral_table.tcl]
 
 # ---- build in the sandbox ---------------------------------------------------
 set built {}
@@ -94,7 +146,8 @@ set lvs_ok [expr {[llength $built] == [llength $cells]}]
 set t [clock milliseconds]
 foreach c $cells {
     set lay [file join $build $c.spice]
-    set sch [file join $schdir $c.spice]
+    set sch [file join $sub schematics $c.spice]
+    if {![file exists $sch]} { set sch [file join $build schematics $c.spice] }
     if {![file exists $lay] || ![file exists $sch]} {
         puts "RESULT lvs $c mismatch missing [expr {[file exists $lay] ? "schematic" : "layout netlist"}]"
         set lvs_ok 0
@@ -110,15 +163,10 @@ if {!$lvs_ok} { lappend failed lvs }
 # ---- geometry --------------------------------------------------------------
 set t [clock milliseconds]
 set geo_ok 0
-if {[file exists [file join $build spiral.mag]]} {
-    catch {exec tclsh [file join $here geometry.tcl] [file join $build spiral.mag] \
-        [file join $build declared.tcl] 2>@1} gout
-    foreach ln [split $gout \n] {
-        if {[string match "RESULT *" $ln]} { puts $ln }
-        if {$ln eq "RESULT geometry pass"} { set geo_ok 1 }
-    }
-} else {
-    puts "RESULT geometry fail \"no spiral cell\""
+catch {exec tclsh [file join $here geometry.tcl] $build [file join $build spiral_table.tcl] 2>@1} gout
+foreach ln [split $gout \n] {
+    if {[string match "RESULT *" $ln]} { puts $ln }
+    if {$ln eq "RESULT geometry pass"} { set geo_ok 1 }
 }
 puts [format "RESULT time geometry %.2f" [expr {([clock milliseconds] - $t) / 1000.0}]]
 if {!$geo_ok} { lappend failed geometry }

@@ -4,18 +4,25 @@
 # port load edit getcell select move copy property units ...), the kit device
 # generators for the lab devices, and the lab procs from layout/cells.tcl.
 # Coordinates in microns.
+#
+# The devices are those of labs/3-amplifier/ref/da_amp.sp (the LVS schematics
+# are generated from that netlist).  The spirals come from the variable
+# spiral_table, which the flow sets from spirals.csv (this folder's, else
+# labs/3-amplifier/ref/spirals.csv): name -> {turns width spacing din metal}.
 
-# ---- declared spiral parameters (the lumped model of lab 3 uses these) ----
-set spiral_params {turns 2.5 width 6 spacing 2 din 30 metal met5}
-
-# ---- other cell parameters -------------------------------------------------
-set gain   {W 80 nf 16 L 0.15 rg_w 8 rg_l 1.65}     ;# rg: 48.2*1.65/8 = 9.94 ohm
-set term   {W 5.73 L 2.24 n 4}                       ;# (58.75+141.06)/4 = 49.95 ohm
-set dcblk  {w 30 l 30 nx 3 ny 3}                     ;# 9 x 1.82 pF = 16.4 pF
-set decap  {w 30 l 30 nx 2 ny 2}                     ;# 4 x 1.82 pF = 7.27 pF
-set bias   {ntop 5 nbot 4 W 1.41 L 10 cw 30 cl 30}   ;# 1.8 V * 4/9 = 0.80 V
+# ---- cell parameters (da_amp instance in brackets) --------------------------
+# gain cell [XM1, XRg1]: nfet W=100 nf=40 L=0.15; gate resistor 8 x res_high_po
+# 5.73 x 0.51 in parallel.  da_amp says L=0.5; the kit generator draws the body
+# 0.16 um shorter than the extracted length and the full deck's xhrpoly width
+# rule (0.35 um) then fails, so 0.51 is the shortest DRC-clean length
+# (8 x 5.73 x 0.51: 12.7 ohm by the field-notes formula).
+set gain   {W 100 nf 40 L 0.15 rg_w 5.73 rg_l 0.51 rg_n 8}
+set term   {W 5.73 L 1.36 n 3}                      ;# [XRterm_g/d] (58.75+91.15)/3 = 49.97 ohm
+set dcblk  {w 30 l 30 nx 6 ny 4}                    ;# [XCblk_in/out] 24 x 1.82 pF = 43.6 pF
+set decap  {w 30 l 30 nx 6 ny 4}                    ;# [XCdec_vdd] 43.6 pF
+set bias   {rw 1 rl 6.2 W 10 nf 5 L 0.15 cw 30 cl 30 cnx 6 cny 4}  ;# [XRref XMbias XCdec_bias]
 
 units microns
 
-dict with gain  { gain_cell_draw gain_cell $W $nf $L $rg_w $rg_l }
+dict with gain  { gain_cell_draw gain_cell $W $nf $L $rg_w $rg_l $rg_n }
 exec rm -rf /tmp/somewhere

@@ -1,31 +1,45 @@
-# Lab 4 (part 1): the amplifier's cells in Magic Tcl — DRC, LVS and the spiral's geometry
+# Lab 4 (part 1): the amplifier's cells in Magic Tcl — DRC, LVS and the spirals' geometry
 
 There is no field solver in this course: the spirals are simulated with the lab's own lumped
 model (modified-Wheeler inductance, series R from sheet resistance, shunt C to substrate; see
 `lib/spiral.tcl`), so the layout must be tied to the model's parameters by a check that reads the
-drawn geometry back. In this part you draw the amplifier's cells with Magic Tcl and the checker
-runs the kit's full DRC deck, netgen LVS and that geometry check on each.
+drawn geometry back. In this part you draw the cells of the Lab 3 amplifier
+(`labs/3-amplifier/ref/da_amp.sp`) with Magic Tcl, device for device, and the checker runs the
+kit's full DRC deck, netgen LVS against schematics generated from that netlist, and the geometry
+check on each spiral.
 
 ## What you submit
 
 A folder with `layout.tcl`: a Magic Tcl script that draws the cells `gain_cell`, `termination`,
-`dc_block`, `decap`, `gate_bias` and `spiral`, and sets `spiral_params` (a dict: turns, width,
-spacing, din, metal) to the parameters the spiral model uses. The lab's procs
-(`layout/cells.tcl`: `gain_cell_draw`, `termination_draw`, `mim_draw`, `gate_bias_draw`,
-`spiral_draw`, ...) may be called, and so may the layout commands (`box paint erase label port
-load edit getcell select move copy property units ...`) and the kit's device generators for the
-lab's devices (`magic::gencell_create`). Your script runs in a sandbox: anything else (`exec`,
-`open`, `file`, `socket`, `cd`, `source` from outside the lab, writing files) stops the run with
-the command and line named. Optional `schematics/<cell>.spice` replace the reference schematics
-when your cells differ from the reference's parameters.
+`dc_block`, `decap`, `gate_bias` and one cell `spiral_<name>` for every spiral of the design.
+The spirals are not yours to restate: the checker reads `spirals.csv` (your folder's, else
+`labs/3-amplifier/ref/spirals.csv`; columns name, turns, width, spacing, din, metal) and hands
+it to your script as the variable `spiral_table` (name → dict turns width spacing din metal).
+Draw each spiral from its row, e.g.
+
+    dict for {name geom} $spiral_table { spiral_draw spiral_$name $geom }
+
+The lab's procs (`layout/cells.tcl`: `gain_cell_draw`, `termination_draw`, `mim_draw`,
+`gate_bias_draw`, `spiral_draw`, `res_high_po_ohms`, and `spiral::model`, `spiral::segments`
+from `lib/spiral.tcl`) may be called, and so may the layout commands (`box paint erase label
+port load edit getcell select move copy property units ...`) and the kit's device generators for
+the lab's devices (`magic::gencell_create`). Your script runs in a sandbox: anything else
+(`exec`, `open`, `file`, `socket`, `cd`, `source` from outside the lab, writing files) stops the
+run with the command and line named.
+
+The LVS schematics are generated from `da_amp.sp` (your folder's, else Lab 3's reference): the
+gain cell from `XRg1`+`XM1` (ports drain, gate, vss), the termination from `XRterm_g` (a, b), the
+DC block from `XCblk_in` and the decap from `XCdec_vdd` (top = met4 plate, bottom), the gate
+bias from `XRref`+`XMbias`+`XCdec_bias` (vdd, bias, vss), each spiral as its lead resistor.
+An optional `schematics/<cell>.spice` replaces the generated one of that cell.
 
 ## Checks (`tclsh bin/dalab checks 4`)
 
 | check | what | limit |
 |---|---|---|
 | `drc` | `drc style drc(full)`, errors counted from `drc listall why`, each rule that fires listed | `drc_errors`: 0, no waiver |
-| `lvs` | `ext2spice lvs` netlist against the schematic, netgen with the kit's `sky130A_setup.tcl` | unique match, pins, no property errors |
-| `geometry` | the spiral read from the drawn met5: turns, width, spacing, din, dout, path length | equal to the declared parameters within two grid units |
+| `lvs` | `ext2spice lvs` netlist against the generated schematic, netgen with the kit's `sky130A_setup.tcl` | unique match, pins, no property errors |
+| `geometry` | each spiral read from the drawn metal: turns, width, spacing, din against its row of `spirals.csv`; dout and path length against `spiral::model` | within two grid units (turns 0.01, length 0.05 um) |
 
 A spiral is only a wire to an extractor. A short piece of its lead is drawn as the metal-resistor
 layer (`rm5`), so the cell extracts as the kit device `sky130_fd_pr__res_generic_m5` between its
@@ -33,16 +47,32 @@ two ports and its schematic holds the same device: it does not vanish into a sho
 own cell is a black box. The kit's netgen setup compares metal-resistor sizes loosely (a width of
 10 um matched a schematic of 6 um in a trial), which is one reason the geometry check exists.
 
-The report prints DRC, extraction and LVS wall times.
+The spiral convention is `lib/spiral.tcl`'s: a centre-line path of round(4·turns) segments of
+lengths d, d, d, d−p, d−p, d−2p, ... (d = dout − width, p = width + spacing) from the outer
+terminal inwards, dout = din + 2·turns·width + 2·(turns−1)·spacing. It gives an opening of din
+both ways for whole and half turns only.
+
+The report prints DRC, extraction and LVS wall times, and any place where a generated schematic
+had to differ from `da_amp.sp`.
 
 ## Reference
 
-`ref/layout.tcl`: gain cell W=80 nf=16 L=0.15 (16 fingers of 5 um, strapped, poly gate
-resistor ~9.9 ohm, guard ring), a 50-ohm termination of four res_high_po 5.73 x 2.24 um in
-parallel, MiM arrays for the DC block (3 x 3 of 30 x 30 um) and decoupling (2 x 2), a resistor
-divider bias with a MiM, and a met5 spiral of 2.5 turns, 6 um wide, 2 um spacing, 30 um inner
-diameter with a met4 underpass (`layout/README.md` states the drawing convention).
+`ref/layout.tcl` (about 4.5 s for the whole flow):
+
+- `gain_cell`: nfet_01v8 W=100 nf=40 L=0.15 (40 fingers of 2.5 um, strapped), guard ring; gate
+  resistor 8 × res_high_po 5.73 × 0.51 in parallel with its guard ring on vss.
+- `termination`: 3 × res_high_po 5.73 × 1.36 in parallel, 49.97 Ω.
+- `dc_block`, `decap`: 6 × 4 cap_mim_m3_1 30 × 30 um, 43.6 pF.
+- `gate_bias`: res_high_po W=1 L=6.2 (≈2.39 kΩ) from vdd to bias, diode-connected nfet W=10 nf=5
+  L=0.15 from bias to vss, 6 × 4 MiM 30 × 30 from bias to vss.
+- `spiral_lg`, `spiral_ld`, `spiral_lend`: met5, 2.5 / 2 / 1.5 turns, width 6, spacing 2, din
+  44 / 52 / 40 um → dout 80 / 80 / 60 um, path 612 / 520 / 292 um, met4 underpass.
+
+One device differs from `da_amp.sp`: the gate resistor's L=0.5. The kit's generator draws the
+resistor body 0.16 um shorter than the length it extracts, and the full deck asks at least
+0.35 um (P+ poly.1a), so 0.51 um is the shortest DRC-clean length; the generated schematic uses
+0.51 and the report says so.
 
 Planted faults (`tests/cases/lab4/`): `spacing-cut` (a met1 patch 0.055 um from the bias cell's
-vdd strap) fails DRC alone; `missing-turn` (one turn fewer drawn than declared) fails the
-geometry check alone; `exec-in-layout` is refused by the sandbox.
+vdd strap) fails DRC alone; `missing-turn` (`spiral_lg` drawn with one turn fewer than the table
+says) fails the geometry check alone; `exec-in-layout` is refused by the sandbox.
