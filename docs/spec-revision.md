@@ -2,52 +2,65 @@
 
 The brief lets the table be revised once, at this milestone, from hand analysis. Every row of the
 brief's table is kept and every limit is **confirmed unchanged**; the revision column of
-`spec/spec.csv` says so row by row. After this milestone `tests/unit/spec_lock.tcl` fails if any
-limit differs from the value recorded here.
+`spec/spec.csv` says so row by row. Lab rules (limits the brief does not give) were set at the
+same milestone, each with its basis in the `basis` column. After this milestone
+`tests/unit/spec_lock.tcl` fails if any limit differs from the value recorded here.
 
-Figures below come from `tclsh bin/dalab grade 2 labs/2-gain-cell/ref` (reference cell
-nfet_01v8 L=0.15 W=80 nf=16, 1:16 mirror bias, 50-ohm drain feed; seen 2026-12-16).
+The hand analysis uses the reference gain cell, which is the cell of the signed-off amplifier:
+nfet_01v8 L=0.15 W=100 nf=40, a ~13-ohm poly gate resistor, a 1:10 mirror bias from a
+res_high_po, four cells on one drain node fed from vdd through the 50-ohm drain termination.
+Figures from `tclsh bin/dalab grade 2 labs/2-gain-cell/ref` (seen 2026-12-16):
 
 | condition | gm (mS) | Id (mA) | A = n gm Z0/2 (dB) | supply (mA) |
 |---|---|---|---|---|
-| tt 1.8 V | 30.39 | 4.306 | 9.653 | 17.49 |
-| ff 1.8 V | 33.94 | 4.553 | 10.61 | 18.5 |
-| ss 1.8 V | 28.97 | 4.209 | 9.239 | 17.1 |
-| tt 1.62 V | 28.11 | 3.547 | 8.979 | - |
-| ss 1.62 V | 26.95 | 3.452 | 8.61 | - |
+| tt 1.8 V | 32.64 | 4.100 | 10.28 | 16.78 |
+| ff 1.8 V | 35.10 | 4.212 | 10.91 | 17.24 |
+| ss 1.8 V | 30.43 | 3.993 | 9.666 | 16.34 |
+| tt 1.62 V | 29.76 | 3.381 | 9.472 | - |
+| ss 1.62 V | 27.76 | 3.277 | 8.869 | - |
 
-Line: C_tap (AC gate capacitance of the cell at 1 GHz, device plus 295 fF tap MiM) 396.6 fF;
-Z0^2 C_tap = 0.991 nH against the declared 1.0 nH; eq. (4) cut-off 11.3 GHz.
+Gate line: the cell's AC gate capacitance at 1 GHz with its drain on Z0/2 (Miller share
+included) is 156 fF, plus 57 fF of spiral capacitance to substrate per tap; the declared 0.634 nH
+section gives a line impedance of 54.6 ohm and an eq. (4) cut-off of 19.4 GHz.
+
+The signed-off block (`tclsh bin/dalab grade 3 labs/3-amplifier/ref`, 15 conditions at 1.8 V and
+40 Monte Carlo seeds at 1.62 V, seen 2026-12-16) then measured: S21 min 6.303 dB worst (ss 125 C),
+flatness 0.758 dB worst, S11 -15.05 dB worst, S22 -15.61 dB worst, S12 -26.16 dB worst, supply
+17.16 mA worst (ff -40 C), P1dB 2.418 dBm worst (ss 125 C), yield 40 of 40.
 
 ## Row by row
 
-- **gain >= 5 dB** — confirmed. Seed 000 eq. (2) gives 9.65 dB at tt for the reference cell and
-  8.6 dB at the worst corner and supply. The losses the estimate leaves out (gate resistors,
-  spiral series resistance, the gate line's own termination loss) are of order 2-3 dB on a
-  four-stage line, so 5 dB is reachable with margin and is not raised: raising it would push the
-  cell current towards the 20 mA row.
-- **flatness <= 1.5 dB** — confirmed. The gate line's cut-off by eq. (4) is 2.8 times the 4 GHz
-  band edge; the Bragg cut-off is sqrt(2) higher still, so the image impedance is within 5 % of
-  Z0 at 4 GHz (the `fc_ratio` row's basis) and the line's loss grows slowly across the band.
-- **S11, S22 <= -10 dB** — confirmed. The declared section inductance is within 1 % of Z0^2 C_tap;
-  the res_high_po termination moves with its body resistance (277-370 ohm/sq over corners, field
-  notes), about +-14 %, which alone gives |Gamma| <= 0.07 (-23 dB). The remaining budget covers
-  the discreteness of four sections and the Miller share of Cgd.
+- **gain >= 5 dB** — confirmed. Eq. (2) of seed 000 gives 10.3 dB at tt and 8.9 dB at the worst
+  corner and supply. The losses the estimate leaves out (gate resistors, spiral series resistance,
+  the gate line's own termination) cost about 2.8 dB on this four-stage line (7.48 dB simulated
+  at tt), so 5 dB is reachable with margin at every corner. It is not raised: more gain means more
+  cell current, against the 20 mA row.
+- **flatness <= 1.5 dB** — confirmed. The gate line's eq. (4) cut-off is 4.8 times the 4 GHz band
+  edge (the `fc_ratio` rule asks 2.3: the image impedance within 5 % of Z0 at the band edge).
+- **S11, S22 <= -10 dB** — confirmed. S11 <= -10 dB is |Gamma| <= 0.316. The res_high_po
+  termination moves with its body resistance (277-370 ohm/sq over corners, field notes), about
+  +-14 %, which alone gives |Gamma| <= 0.07; the line may take the rest (the `line_l_match` rule:
+  |Gamma| <= 0.25, line impedance within 40 % of Z0). The reference line is 9 % high.
 - **S12 <= -12 dB** — confirmed. Reverse transmission goes through the cells' Cgd (~20 fF each,
   the op's cgdo); at 4 GHz 4 x w Cgd x Z0/2 = 0.05 (-26 dB) before line phasing.
 - **output P1dB >= 0 dBm at 2 GHz** — confirmed. 0 dBm in 50 ohm is 0.316 V peak; the output
-  voltage is n i Z0/2, so each stage must swing 3.16 mA peak. The reference Id is 4.3 mA at tt
-  and 3.45 mA at ss 1.62 V: class-A clipping starts above 3.16 mA at 1.8 V. The drain sits at
-  0.94 V after the 50-ohm feed, leaving ~0.6 V above VDSsat for the 0.32 V swing.
-- **current <= 20 mA** — confirmed: 17.5 mA at tt and 18.5 mA at ff for four cells and the bias.
-- **area <= 0.9 mm2** — confirmed from a floor-plan estimate: eight met5 spirals of about
-  150 um outer size with spacing (~0.3 mm2 in all), four cells, terminations and MiM arrays
-  fit about 0.5 mm2. Lab 4 measures the drawn area.
+  voltage is n i Z0/2, so each stage must swing 3.16 mA peak. The reference Id is 4.1 mA at tt and
+  3.28 mA at ss 1.62 V; the drains sit near 0.98 V after the 50-ohm feed, leaving room above
+  VDSsat for the 0.32 V swing.
+- **current <= 20 mA** — confirmed: 16.8 mA at tt and 17.2 mA at ff for four cells and the bias.
+- **area <= 0.9 mm2** — confirmed from a floor-plan estimate: eight met5 spirals of 60-80 um outer
+  size, four MiM arrays of 24 x 30 x 30 um (about 0.09 mm2), four cells, terminations and the
+  bias fit about 0.5 mm2. Lab 4 measures the drawn area once the block is laid out whole.
 - **yield: 95 % of 40 runs keep 4 dB and S11 <= -10 dB at 1.62 V** — confirmed. The worst
-  estimate at 1.62 V is 8.6 dB; nfet_01v8 Vth mismatch (sigma 3.36 mV/sqrt(WL), field notes)
-  is about 1 mV on a W=80 cell, far below what would move gm by the 4.6 dB margin.
-- **stability (lab rule): Rollett K or mu >= 1 from 10 MHz to 100 GHz** — kept as a lab rule:
-  field notes saw a four-stage line oscillate near 57 GHz without gate resistance.
+  estimate at 1.62 V is 8.9 dB; nfet_01v8 Vth mismatch (sigma 3.36 mV/sqrt(WL), field notes) is
+  under 1 mV on a W=100 cell, far below what would move gm by the margin.
+- **stability (lab rule): Edwards-Sinsky mu >= 1 from 10 MHz to 100 GHz** — a four-stage line
+  oscillated near 57 GHz without gate resistance (field notes). The reference's minimum (1.03)
+  sits at 10 MHz, where the DC blocks make the ports nearly lossless reflections and mu tends to 1
+  by construction; Rollett K there is 1.7-1.9.
 
-Lab rules added at this milestone (not in the brief, each with its basis in `spec/spec.csv`):
-`zin_exact`, `zin_simple`, `z0_iter`, `term_match` (Lab 1), `line_l_match`, `fc_ratio` (Lab 2).
+Lab rules set at this milestone: `zin_exact`, `zin_simple`, `z0_iter`, `term_match` (Lab 1),
+`line_l_match`, `fc_ratio` (Lab 2), `stability` (Lab 3). A draft of this milestone (same day)
+sized the cell W=80 nf=16 with a tap capacitor and held the section inductance to 20 %; it was
+replaced before the milestone closed, when the Lab 3 block settled on W=100 nf=40 without tap
+capacitors, so that Lab 2's reference is the cell the amplifier uses.
