@@ -104,6 +104,12 @@ proc lab::grade {ctx} {
         "l_gate_section [dalab::fmt [expr {$l_sec*1e9}]] nH against Z0^2 C = 2 Lb = [dalab::fmt [expr {$z0*$z0*$cline*1e9}]] nH; C_tap [dalab::fmt [expr {$ctap*1e15}]] fF + c_line_extra [dalab::fmt [expr {$c_extra*1e15}]] fF; eq. (3) with the device's Cgs alone ([dalab::fmt [expr {$cgs*1e15}]] fF): Lb = [dalab::fmt [expr {$lb_cgs*1e12}]] pH"
     set fc [dalab::lines::fc [expr {$l_sec/2.0}] $cline]
     dalab::report::row cutoff "$cond fc (4) = [dalab::fmt [expr {$fc/1e9}]] GHz" [expr {$fc/$lab::band_edge}] fc_ratio
+    set cheld [dalab::ngspice::value $typ cgg_ac_held]
+    set cheld_op [dalab::ngspice::value $typ cgg_held_op]
+    if {$cheld ne "" && $cheld_op ne ""} {
+        dalab::report::note [format "the op's cgg + cgso + cgdo + cgbo of the bare XM1 %.1f fF against its AC gate current at 1 GHz, drain held, %.1f fF (%+.1f %%)" \
+            [expr {$cheld_op*1e15}] [expr {$cheld*1e15}] [expr {100.0*($cheld_op - $cheld)/$cheld}]]
+    }
     dalab::report::note "Cgs = -cgs + cgso = [dalab::fmt [expr {$cgs*1e15}]] fF; device Cgg with overlaps (op) [dalab::fmt [expr {$cgg_op*1e15}]] fF; the cell's AC gate capacitance at 1 GHz with its drain on Z0/2 [dalab::fmt [expr {$ctap*1e15}]] fF (device with the Miller share of Cgd, anything else at the gate pin)"
     plot_sweep $typ [dict get $ctx out] [array get dev]
 }

@@ -22,6 +22,10 @@ V_gate_ac gate_dc gate_ac dc 0 ac 1
 E_drain_copy drain_dc 0 drain 0 1
 R_drain_line drain_dc drain_ac 25
 X_cell_ac drain_ac gate_ac 0 gain_cell
+* and the bare transistor at the same DC with its drain held (AC ground): its AC gate
+* current checks the Cgg its own op reports (cgg + overlaps)
+V_gate_ac_held gate_dc gate_held dc 0 ac 1
+XM_held drain_dc gate_held 0 0 sky130_fd_pr__nfet_01v8 L=@L@ W=@W@ nf=@NF@
 
 * the bare transistor at the cell's drain voltage, for the VGS sweep
 V_sweep_gate sweep_gate 0 dc 0.8
@@ -56,9 +60,13 @@ echo RESULT cgbo $&cgbo
 echo RESULT idd $&idd
 echo RESULT vbias $&vbias
 echo RESULT vdrain $&vdrain
+let cgg_held_op = @m.xm_held.msky130_fd_pr__nfet_01v8[cgg] + @m.xm_held.msky130_fd_pr__nfet_01v8[cgso] + @m.xm_held.msky130_fd_pr__nfet_01v8[cgdo] + @m.xm_held.msky130_fd_pr__nfet_01v8[cgbo]
+echo RESULT cgg_held_op $&cgg_held_op
 ac lin 1 1e9 1e9
 let ctap = abs(imag(i(v_gate_ac)))/(2*pi*1e9)
 echo RESULT ctap $&ctap
+let cheld = abs(imag(i(v_gate_ac_held)))/(2*pi*1e9)
+echo RESULT cgg_ac_held $&cheld
 foreach vg @VGS_LIST@
   alter v_sweep_gate dc = $vg
   op

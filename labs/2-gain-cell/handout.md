@@ -16,8 +16,10 @@ Things that cost hours if you do not know them:
 - Capacitances read zero inside a `dc` sweep: loop `alter` + `op` instead (`foreach vg 0.7 0.8 ...`).
 - BSIM4's op `cgs` is negative and leaves out the overlap. **Cgs = -cgs + cgso**, and likewise
   Cgd = -cgd + cgdo; the gate's total is cgg + cgso + cgdo + cgbo. Check it: drive the gate with
-  1 V AC at 1 GHz with the drain AC-grounded; Im(Ig)/w must equal that total within a few percent
-  (on the reference device: 102.5 fF from the op against the AC current, see the grade report).
+  1 V AC at 1 GHz with the drain AC-grounded; Im(Ig)/w must equal that total. The grader's bench
+  does this on a bare copy of your XM1 and prints both (reference: 126.4 fF from the op against
+  125.2 fF from the AC current, +1.0 %). Drive the whole cell instead and you also see the gate
+  resistor's own capacitance to substrate (about 11 fF on the reference).
 
 The grader's plot `sweep.png` shows gm, gm/Id and fT = gm/(2 pi Cgg) against VGS for your W/L at
 your cell's drain voltage.
@@ -26,17 +28,22 @@ your cell's drain voltage.
 
 One file `gain_cell.sp`:
 
-    .param l_gate_section=...            * series L of one gate-line section (H)
+    .param l_gate_section=...  c_line_extra=...   * series L of one gate-line section (H);
+                                                   * fixed shunt C per tap besides the cell (F, optional)
     .subckt gain_cell drain gate vss     * XM1 ... sky130_fd_pr__nfet_01v8 L= W= nf=  (plain numbers)
     .subckt gate_bias vdd bias vss       * the gate bias made on chip from vdd
 
-Names, pins and the instance name `XM1` are fixed. The cell may hold a series gate resistor and a
-tap capacitor (cap_mim_m3_1) at its gate pin; the bias must be kit devices only (no ideal sources).
-The same refusals as Lab 1 apply (no `.control`, `shell`, analyses, outside includes).
+Names, pins and the instance name `XM1` are fixed. The cell may hold a series gate resistor (and a
+tap capacitor if you want one); the bias must be kit devices only (no ideal sources).
+`c_line_extra` is what else hangs on the line at each tap: the spirals' capacitance to substrate
+(Lab 3's spiral model gives it), pads. The same refusals as Lab 1 apply (no `.control`, `shell`,
+analyses, outside includes).
 
 The bench (`benches/op.sp`) places four cells on one drain node fed from vdd through 50 ohm (the
 drain termination of the amplifier), gates on your `gate_bias`, and runs at tt, ff and ss, at
-1.8 V and 1.62 V, 27 C.
+1.8 V and 1.62 V, 27 C. A copy of the cell, at the same DC, is driven at its gate by 1 V AC at
+1 GHz with its drain on 25 ohm (Z0/2: the drain line seen both ways): its gate current gives
+C_tap, the capacitance the gate line sees at a tap, the Miller share of Cgd included.
 
 ## Checks (`tclsh bin/dalab checks 2`)
 
@@ -44,31 +51,33 @@ drain termination of the amplifier), gates on your `gate_bias`, and runs at tt, 
 |---|---|---|
 | `gain` | 20 log10(n gm Z0/2) from XM1's op gm | 1.8 V: gain row (5 dB); 1.62 V: yield row (4 dB) |
 | `current` | supply current of four cells plus bias at 1.8 V | current row (20 mA) |
-| `line_l` | l_gate_section against Z0^2 C_tap | `line_l_match` (20 %) |
-| `cutoff` | fc of eq. (4) with Lb = l_gate_section/2 and C_tap, over 4 GHz | `fc_ratio` (>= 2.3) |
+| `line_l` | line impedance sqrt(l_gate_section / (C_tap + c_line_extra)) against Z0 | `line_l_match` (40 %) |
+| `cutoff` | fc of eq. (4) with Lb = l_gate_section/2 and C = C_tap + c_line_extra, over 4 GHz | `fc_ratio` (>= 2.3) |
 
-C_tap is all the capacitance the gate line sees at a tap: the cell's AC gate current at 1 GHz
-(device with overlaps, tap capacitor, resistor parasitics). The report also prints Lb of eq. (3)
-with the device's Cgs alone, as the brief asks.
+The report also prints Lb of eq. (3) with the device's Cgs alone, as the brief asks, and the
+inductance Z0^2 C your line would need.
 
 ### Why Lb = Z0^2 C / 2 and a section of Z0^2 C
 
 Eq. (3) gives Lb = Z0b^2 Cbe / 2. For an L-type section of series L and shunt C, Z0 = sqrt(L/C),
 so the section carries L = Z0^2 C = 2 Lb: the Lb of eq. (3) is the arm of the T-section view of the
 same line (Fig. 1 of the paper puts a cell between two arms), which matches eq. (6), written for
-arms of L/2. The checker therefore compares your section inductance with 2 Lb, and evaluates
-eq. (4) with Lb = l_gate_section/2. For a MOS cell Cbe becomes the whole tap capacitance.
+arms of L/2. The checker therefore compares your section with Z0^2 C, and evaluates eq. (4) with
+Lb = l_gate_section/2. For a MOS cell Cbe becomes the whole tap capacitance, and the Miller share
+of Cgd is not small: on the reference cell the op's Cgs is 81 fF while the line sees 156 fF.
 
-### Why a tap capacitor
+### Why 40 %
 
-Without it the line's C is the device's (about 100 fF at W=80), and everything that moves Cgs — a
-corner, a mis-sized cell — moves the line impedance. A MiM at each tap makes most of the line's C
-from a well-controlled part; the price is a lower cut-off, which the `cutoff` check bounds. The
-reference's line keeps its impedance within 16 % of L even with the cell at half width, while its
-gain falls below the limit (the planted fault `tests/cases/lab2/half-width`).
+S11 <= -10 dB is |Gamma| <= 0.316. The poly termination spreads about +-14 % over corners
+(|Gamma| 0.07); the line may take the rest, |Gamma| <= 0.25, which is a line impedance between
+0.6 and 1.67 times Z0. The planted fault `tests/cases/lab2/half-width` shows the other side: a cell
+at half width lifts the line to 68 ohm (36 %, inside the limit; Lab 3 confirms S11 stays near
+-17 dB) while its gain estimate falls below the gain row at ss.
 
 ## Reference
 
-`ref/gain_cell.sp`: W=80 nf=16 L=0.15, a ~10-ohm poly gate resistor, a 12x12 um MiM tap
-(295 fF), a 1:16 mirror bias from a res_high_po; l_gate_section = 1.0 nH. Its report is the one
-quoted in `docs/spec-revision.md` (9.65 dB estimate and 17.5 mA at tt).
+`ref/gain_cell.sp` is the gain cell of the Lab 3 amplifier: W=100 nf=40 L=0.15, a ~13-ohm poly
+gate resistor, a 1:10 mirror bias fed by a res_high_po, l_gate_section = 0.634 nH (the gate
+spiral `lg` of `labs/3-amplifier/ref/spirals.csv`) and c_line_extra = 57 fF (that spiral's
+capacitance to substrate). Its report is the one quoted in `docs/spec-revision.md` (10.28 dB
+estimate and 16.78 mA at tt; line impedance 54.6 ohm; eq. (4) cut-off 19.4 GHz).
