@@ -128,7 +128,8 @@ proc lab::grade {ctx} {
                 dalab::report::row p1db $name $p p1db "small-signal gain [dalab::fmt [dalab::ngspice::value $res gain_ss_db]] dB, input P1dB [dalab::fmt [dalab::ngspice::value $res p1db_in_dbm]] dBm"
             }
         }
-        lappend plotted_runs [list $name [dict get $res rundir] [dict get $job p1db]]
+        lappend plotted_runs [list $name [dict get $res rundir] [dict get $job p1db] \
+            [dalab::ngspice::value $res p1db_in_dbm] [dalab::ngspice::value $res p1db_out_dbm]]
     }
     yield_rows $mc $mc_failed $nseeds $out
     plots $plotted_runs $out
@@ -184,12 +185,15 @@ set grid
 binw = 0.05
 bin(x) = binw*floor(x/binw) + binw/2
 set style fill solid 0.6
-set xlabel 'S21 minimum 0.5-4 GHz (dB)'
+set key off
+set xrange \[[expr {$gmin - 0.5}]:*\]
+set xlabel 'S21 minimum 0.5-4 GHz (dB); red: the yield limit'
 set ylabel 'runs'
 set arrow 1 from $gmin, graph 0 to $gmin, graph 1 nohead lw 2 lc rgb 'red'
 plot 'mc.dat' u (bin(\$2)):(1.0) smooth freq w boxes t 'S21 min'
 unset arrow 1
-set xlabel 'S11 maximum 0.5-4 GHz (dB)'
+set xrange \[*:[expr {$smax + 0.5}]\]
+set xlabel 'S11 maximum 0.5-4 GHz (dB); red: the yield limit'
 set arrow 2 from $smax, graph 0 to $smax, graph 1 nohead lw 2 lc rgb 'red'
 plot 'mc.dat' u (bin(\$3)):(1.0) smooth freq w boxes t 'S11 max'
 unset multiplot"
@@ -199,8 +203,11 @@ unset multiplot"
 proc lab::plots {runs out} {
     set sp {}
     set pp {}
+    set marks [open [file join $out p1db_points.dat] w]
+    puts $marks "# pin_dbm pout_dbm at the 1 dB compression point, one line per condition"
     foreach r $runs {
-        lassign $r name dir withp
+        lassign $r name dir withp pin1 pout1
+        if {$withp && $pin1 ne "" && $pout1 ne "" && $pout1 > -999} { puts $marks "$pin1 $pout1" }
         set tag [string map {" " _} $name]
         if {[file exists [file join $dir sp_db.dat]]} {
             file copy -force [file join $dir sp_db.dat] [file join $out sp_$tag.dat]
@@ -211,6 +218,7 @@ proc lab::plots {runs out} {
             lappend pp [list $name p1db_$tag.dat]
         }
     }
+    close $marks
     if {[llength $sp]} {
         set script "set multiplot layout 2,2 title 'Lab 3: S-parameters of da_amp over conditions'\nset grid\nset xlabel 'frequency (GHz)'\nset ylabel 'dB'\nset key bottom left font ',8'\n"
         foreach {col label lim} [list 2 S21 [dalab::spec::limit gain] 3 S11 [dalab::spec::limit s11] 4 S22 [dalab::spec::limit s22] 5 S12 [dalab::spec::limit s12]] {
@@ -228,6 +236,7 @@ proc lab::plots {runs out} {
             lappend parts "'[lindex $s 1]' u 1:2 w lp pt 7 ps 0.5 t 'Pout [lindex $s 0]'"
         }
         set lim [dalab::spec::limit p1db]
+        lappend parts "'p1db_points.dat' u 1:2 w p pt 6 ps 2 lw 2 lc rgb 'black' t '1 dB compression points'"
         lappend parts "$lim w l dt 2 lc rgb 'red' t 'P1dB limit'"
         dalab::plot::run $out p1db "
 set title 'Lab 3: output power against available input power at 2 GHz'

@@ -7,8 +7,12 @@ kit's spinit as .spiceinit (2026-12, this machine).
 
 ## Topology and sizes
 - Four common-source `sky130_fd_pr__nfet_01v8`, L=0.15, W=100 (nf=40, 2.5 um fingers), with
-  ad/as/pd/ps written for shared-diffusion fingers. Each has a 10 ohm series gate resistor
-  (`res_high_po W=5.73 L=0.5 m=8`) for stability.
+  ad/as/pd/ps written for shared-diffusion fingers. Each has a series gate resistor for stability,
+  `res_high_po W=5.73 L=0.51 m=8` (~13 ohm by the field-notes formula). It was first drawn at
+  L=0.5 (the kit's minimum length); Lab 4 found that the kit generator cannot draw L=0.5 clean on
+  the full DRC deck, so the block and every figure of the grader's reports use L=0.51. The
+  tables below were taken at L=0.5; the grader's runs at L=0.51 agree to the digits quoted in
+  `docs/spec-revision.md`.
 - L-type gate line: in -> 44 pF DC block -> Lend -> tap1 -> Lg -> tap2 -> Lg -> tap3 -> Lg -> tap4
   -> 50 ohm (`res_high_po W=5.73 L=1.36 m=3`, 50.0 ohm) -> vbias.
 - Drain line: vdd -> 50 ohm termination (same resistor) -> tap1 -> Ld -> tap2 -> Ld -> tap3 -> Ld
