@@ -1,10 +1,12 @@
 # Obline distributed-amplifier labs.
-#   make grade LAB=1 [SUB=path] [CORNERS=tt,ff,ss]   grade a submission (default: the lab's reference)
+#   make grade [LAB=3] [SUB=path] [CORNERS=tt,ff,ss] [QUICK=1]
+#                                                     grade a submission (default: Lab 3's reference)
 #   make test                                         every test; ends with "N passed, N failed"
 #   make deps                                         install what a fresh machine lacks (as root)
-LAB ?= 1
+LAB ?= 3
 SUB ?= $(firstword $(wildcard labs/$(LAB)-*/ref))
 CORNERS ?=
+QUICK ?=
 DEB_PACKAGES = tcllib gnuplot-nox
 
 .PHONY: deps grade test clean
@@ -20,7 +22,7 @@ deps:
 	@test -d $${PDK_ROOT:-/opt/pdk}/sky130A || { echo "sky130A kit not found under PDK_ROOT"; exit 1; }
 
 grade: deps
-	tclsh bin/dalab grade $(LAB) $(SUB) $(if $(CORNERS),--corners $(CORNERS))
+	tclsh bin/dalab grade $(LAB) $(SUB) $(if $(CORNERS),--corners $(CORNERS)) $(if $(QUICK),--quick)
 
 test: deps
 	tclsh tests/run.tcl
