@@ -21,6 +21,9 @@ deps:
 	@for t in tclsh ngspice magic netgen; do command -v $$t >/dev/null || { echo "missing tool $$t (machine image)"; exit 1; }; done
 	@test -d $${PDK_ROOT:-/opt/pdk}/sky130A || { echo "sky130A kit not found under PDK_ROOT"; exit 1; }
 
+# hand-over views (symbols, LEF, Verilog-A, datasheets): make views, make views-test
+include mk/views.mk
+
 grade: deps
 	tclsh bin/dalab grade $(LAB) $(SUB) $(if $(CORNERS),--corners $(CORNERS)) $(if $(QUICK),--quick)
 

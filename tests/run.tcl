@@ -86,6 +86,15 @@ foreach labdir [lsort [glob -nocomplain -type d [file join $root labs *]]] {
     }} $lab $labdir]
 }
 
+# ---------------------------------------------------------------- hand-over views
+test "views: symbols netlist as their subcircuits, Verilog-A models compile and run" {
+    global root
+    if {[catch {exec make -C $root -s -f mk/views.mk views-test 2>@1} out]} { error [lindex [split $out \n] end] }
+    assert {[string match "*symbols: netlist lines ok*" $out]} "xschem netlist lines: $out"
+    assert {[regexp {RESULT va op1db (-?[0-9.]+) dBm} $out -> p] && $p >= [dalab::spec::limit p1db]} "the da_amp model compresses below the P1dB row: $out"
+    return [string map {\n "; "} [string trim $out]]
+}
+
 # ---------------------------------------------------------------- planted faults
 foreach casedir [lsort [glob -nocomplain -type d [file join $root tests cases * *]]] {
     set labname [file tail [file dirname $casedir]]

@@ -1,0 +1,39 @@
+# views/make_lef.tcl -- write the LEF views of the Lab 4 reference cells (Magic batch).
+#
+#   tclsh bin/dalab grade 4 labs/4-layout/ref      ;# builds build/grade/lab4/layout/*.mag
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#         views/make_lef.tcl </dev/null
+#
+# Reads build/grade/lab4/layout/<cell>.mag (ports set by the Lab 4 build) and writes
+# views/<cell>/<cell>.lef (macro only: `lef write -hide`, obstructions over the cell, pins
+# kept open). Env: LAYOUT_DIR, VIEWS_DIR override the two folders. Run from the repo root.
+set layout_dir [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/grade/lab4/layout"}]
+set views_dir  [expr {[info exists ::env(VIEWS_DIR)] ? $::env(VIEWS_DIR) : "views"}]
+set cells {termination dc_block decap gain_cell gate_bias spiral_lg spiral_ld spiral_lend}
+
+set layout_dir [file normalize $layout_dir]
+set views_dir  [file normalize $views_dir]
+set failed 0
+foreach cell $cells {
+    set mag [file join $layout_dir $cell.mag]
+    if {![file exists $mag]} {
+        puts "make_lef: missing $mag (run: tclsh bin/dalab grade 4 labs/4-layout/ref)"
+        incr failed
+        continue
+    }
+    addpath $layout_dir
+    load $mag -dereference
+    select top cell
+    set ports [port first]
+    if {$ports < 0} {
+        puts "make_lef: $cell has no ports"
+        incr failed
+        continue
+    }
+    file mkdir [file join $views_dir $cell]
+    set out [file join $views_dir $cell $cell]
+    lef write $out -hide
+    puts "RESULT lef $cell [file size $out.lef] bytes"
+}
+if {$failed} { puts "make_lef: $failed cell(s) failed" }
+quit -noprompt
