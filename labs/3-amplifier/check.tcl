@@ -42,6 +42,7 @@ proc lab::grade {ctx} {
     set out [dict get $ctx out]
     set spirals [file join $out spirals.sp]
     if {[catch {spiral::write_file $spirals $csv} msg]} { dalab::ungradable "spirals.csv: $msg" }
+    check_spiral_instances $deck [lmap r [spiral::read_csv $csv] {string tolower [dict get $r name]}]
 
     # the conditions
     set quick [dict get $ctx quick]
@@ -144,6 +145,19 @@ proc lab::check_no_ideal {deck} {
         set first [string tolower [string index $t 0]]
         if {$first in {r c l v i e f g h b k}} {
             dalab::ungradable "[dict get $deck name] line $n: '[lindex $t 0]' is an ideal element; da_amp holds kit devices (res_high_po, cap_mim_m3_1, nfet_01v8) and spiral_* instances only"
+        }
+    }
+}
+
+# Every spiral_<name> instance in da_amp needs a row <name> in spirals.csv.
+proc lab::check_spiral_instances {deck names} {
+    foreach pair [dalab::sandbox::subckt_lines $deck da_amp] {
+        lassign $pair n t
+        set toks [regexp -all -inline {\S+} [string tolower $t]]
+        if {[string index [lindex $toks 0] 0] ne "x"} continue
+        set model [lindex [lsearch -all -inline -not -glob $toks *=*] end]
+        if {[regexp {^spiral_(.+)$} $model -> sname] && $sname ni $names} {
+            dalab::ungradable "[dict get $deck name] line $n: $model has no row '$sname' in spirals.csv (rows: [join $names {, }])"
         }
     }
 }
