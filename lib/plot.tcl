@@ -13,27 +13,21 @@ proc dalab::plot::run {dir name script} {
     }
     set png [file join $dir $name.png]
     set gp [file join $dir $name.gp]
-    set f [open $gp w]
-    puts $f "set terminal pngcairo size 1100,800 noenhanced font ',10'"
-    puts $f "set output '$png'"
-    puts $f $script
-    close $f
     set here [pwd]
     cd $dir
-    set rc [catch {exec gnuplot $gp 2>@1} msg]
-    if {$rc} {
-        # pngcairo can be absent in gnuplot-nox builds: fall back to the png terminal
+    # pngcairo can be absent in gnuplot-nox builds: fall back to the png terminal
+    foreach term {"pngcairo size 1100,800 noenhanced font ',10'" "png size 1100,800"} {
         set f [open $gp w]
-        puts $f "set terminal png size 1100,800"
+        puts $f "set terminal $term"
         puts $f "set output '$png'"
         puts $f $script
         close $f
-        set rc [catch {exec gnuplot $gp 2>@1} msg]
+        if {![set rc [catch {exec gnuplot $gp 2>@1} msg]]} break
     }
     cd $here
     if {$rc} {
-            dalab::report::note "plot $name failed: [lindex [split $msg \n] 0]"
-            return ""
+        dalab::report::note "plot $name failed: [lindex [split $msg \n] 0]"
+        return ""
     }
     return $png
 }

@@ -24,12 +24,9 @@ proc dalab::si {text} {
     return [expr {double($num)}]
 }
 
-# Format a figure for a report: 4 significant digits, no exponent for plain ranges.
+# Format a figure for a report: 4 significant digits.
 proc dalab::fmt {x} {
     if {![string is double -strict $x]} { return $x }
-    set a [expr {abs($x)}]
-    if {$a == 0} { return 0 }
-    if {$a >= 1e5 || $a < 1e-3} { return [format %.4g $x] }
     return [format %.4g $x]
 }
 

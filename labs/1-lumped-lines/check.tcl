@@ -2,7 +2,6 @@
 namespace eval lab {
     variable title "Lumped lines: L- and T-type sections vs the closed forms (5)-(10)"
     variable default_corners {tt ff ss}
-    variable files {sections.sp}
     variable checks {
         L_section   "L-section (l_line, l_section): Zin vs exact (7) over the grid, vs simplified (9) below f0/5, iterative impedance vs (5) below cut-off"
         T_section   "T-section (t_line, t_section): Zin vs exact (8), vs simplified (10) below f0/5, image impedance vs (6) below cut-off"
@@ -16,7 +15,6 @@ namespace eval lab {
 }
 
 proc lab::grade {ctx} {
-    variable files
     set sub [dict get $ctx submission]
     if {[file isdirectory $sub]} { set sub [file join $sub sections.sp] }
     set deck [dalab::sandbox::load_deck $sub [dict get $ctx labdir]]
