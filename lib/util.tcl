@@ -1,7 +1,6 @@
 # Shared helpers: the error a student sees, SI-suffixed numbers, paths.
 namespace eval dalab {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable debug 0
 }
 
 # Raise a "cannot grade" error: bin/dalab prints the reason alone and exits 2.
