@@ -183,7 +183,7 @@ proc ::obl::nfet_core {W nf L ylo xdl xdr} {
 }
 
 # ---- 1. gain cell ------------------------------------------------------------
-# nfet_01v8 W / nf / L (da_amp XM1: W=100 nf=40 L=0.15, fingers of 2.5 um),
+# nfet_01v8 W / nf / L (da_amp XM1: W=120 nf=48 L=0.15, fingers of 2.5 um),
 # strapped (see ::obl::nfet_core), guard ring to vss.  Series gate resistor
 # (da_amp XRg1): rg_n segments of res_high_po rg_w x rg_l in parallel, below the
 # transistor; their top heads are joined by a met1 bar that the gate strip
@@ -191,7 +191,7 @@ proc ::obl::nfet_core {W nf L ylo xdl xdr} {
 # resistors' guard ring (met1 on its right side) is tied to vss, so their body
 # terminal is vss as in da_amp.
 # Ports: drain (met2), gate (met1, before the gate resistor), vss (met2).
-proc gain_cell_draw {name {W 100} {nf 40} {L 0.15} {rg_w 5.73} {rg_l 0.51} {rg_n 8}} {
+proc gain_cell_draw {name {W 120} {nf 48} {L 0.15} {rg_w 5.73} {rg_l 0.51} {rg_n 6}} {
     ::obl::newcell $name
     lassign [::obl::hipo $rg_w] rtype rextra
     # resistor array first (its size sets where the gate strip ends)
@@ -294,7 +294,7 @@ proc mim_draw {name {w 30} {l 30} {nx 6} {ny 4}} {
 
 # ---- 4. gate bias ----------------------------------------------------------
 # The current mirror's reference of da_amp: XRref res_high_po rw x rl from vdd to
-# bias (W=1 L=6.2, ~2.4 kohm), XMbias diode-connected nfet_01v8 W / nf / L
+# bias (W=1 L=7.1, ~2.7 kohm), XMbias diode-connected nfet_01v8 W / nf / L
 # (10 / 5 / 0.15) from bias to vss, XCdec_bias cnx x cny cap_mim_m3_1 cw x cl
 # (6 x 4 of 30 x 30) from bias (met4 top plates) to vss (met3 bottom plate).
 # Layout: resistor (vertical) left of the transistor, its bottom head on the
@@ -303,7 +303,7 @@ proc mim_draw {name {w 30} {l 30} {nx 6} {ny 4}} {
 # to the MiM array on the right.  The resistor's guard ring (met1 on its bottom
 # side) is tied to the transistor's guard ring (vss).
 # Ports: vdd (met1, resistor top head), bias (met2, drain bar), vss (met2).
-proc gate_bias_draw {name {rw 1} {rl 6.2} {W 10} {nf 5} {L 0.15} {cw 30} {cl 30} {cnx 6} {cny 4}} {
+proc gate_bias_draw {name {rw 1} {rl 7.1} {W 10} {nf 4} {L 0.15} {cw 30} {cl 30} {cnx 6} {cny 4}} {
     ::obl::newcell $name
     set wf [::obl::g [expr {double($W) / $nf}]]
     set h [expr {$wf / 2.0}]

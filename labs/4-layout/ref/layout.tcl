@@ -11,16 +11,16 @@
 # labs/3-amplifier/ref/spirals.csv): name -> {turns width spacing din metal}.
 
 # ---- cell parameters (da_amp instance in brackets) --------------------------
-# gain cell [XM1, XRg1]: nfet W=100 nf=40 L=0.15; gate resistor 8 x res_high_po
+# gain cell [XM1, XRg1]: nfet W=120 nf=48 L=0.15; gate resistor 6 x res_high_po
 # 5.73 x 0.51 in parallel.  da_amp says L=0.5; the kit generator draws the body
 # 0.16 um shorter than the extracted length and the full deck's xhrpoly width
 # rule (0.35 um) then fails, so 0.51 is the shortest DRC-clean length
-# (8 x 5.73 x 0.51: 12.7 ohm by the field-notes formula).
-set gain   {W 100 nf 40 L 0.15 rg_w 5.73 rg_l 0.51 rg_n 8}
+# (6 x 5.73 x 0.51: 16.9 ohm by the field-notes formula).
+set gain   {W 120 nf 48 L 0.15 rg_w 5.73 rg_l 0.51 rg_n 6}
 set term   {W 5.73 L 1.36 n 3}                      ;# [XRterm_g/d] (58.75+91.15)/3 = 49.97 ohm
 set dcblk  {w 30 l 30 nx 6 ny 4}                    ;# [XCblk_in/out] 24 x 1.82 pF = 43.6 pF
 set decap  {w 30 l 30 nx 6 ny 4}                    ;# [XCdec_vdd] 43.6 pF
-set bias   {rw 1 rl 6.2 W 10 nf 5 L 0.15 cw 30 cl 30 cnx 6 cny 4}  ;# [XRref XMbias XCdec_bias]
+set bias   {rw 1 rl 7.1 W 10 nf 4 L 0.15 cw 30 cl 30 cnx 6 cny 4}  ;# [XRref XMbias XCdec_bias]
 
 units microns
 

@@ -64,20 +64,25 @@ so the section carries L = Z0^2 C = 2 Lb: the Lb of eq. (3) is the arm of the T-
 same line (Fig. 1 of the paper puts a cell between two arms), which matches eq. (6), written for
 arms of L/2. The checker therefore compares your section with Z0^2 C, and evaluates eq. (4) with
 Lb = l_gate_section/2. For a MOS cell Cbe becomes the whole tap capacitance, and the Miller share
-of Cgd is not small: on the reference cell the op's Cgs is 81 fF while the line sees 156 fF.
+of Cgd is not small: on the reference cell the op's Cgs is 97 fF while the line sees 183 fF.
 
 ### Why 40 %
 
 S11 <= -10 dB is |Gamma| <= 0.316. The poly termination spreads about +-14 % over corners
 (|Gamma| 0.07); the line may take the rest, |Gamma| <= 0.25, which is a line impedance between
 0.6 and 1.67 times Z0. The planted fault `tests/cases/lab2/half-width` shows the other side: a cell
-at half width lifts the line to 68 ohm (36 %, inside the limit; Lab 3 confirms S11 stays near
--17 dB) while its gain estimate falls below the gain row at ss.
+at half width on the reference's spiral lifts the line to 74 ohm (49 %), and this check catches
+it. Its gain estimate (6.1 dB at tt, 5.4 dB at ss) still clears the gain row, because the
+estimate leaves out the line losses (about 3 dB on this block); Lab 3, which simulates the
+block, fails the same cell on gain. The gain row's own planted fault is `starved-bias`
+(reference resistor 8x too long: 4.2 dB at tt).
 
 ## Reference
 
-`ref/gain_cell.sp` is the gain cell of the Lab 3 amplifier: W=100 nf=40 L=0.15, a ~13-ohm poly
-gate resistor, a 1:10 mirror bias fed by a res_high_po, l_gate_section = 0.634 nH (the gate
-spiral `lg` of `labs/3-amplifier/ref/spirals.csv`) and c_line_extra = 57 fF (that spiral's
-capacitance to substrate). Its report is the one quoted in `docs/spec-revision.md` (10.28 dB
-estimate and 16.78 mA at tt; line impedance 54.6 ohm; eq. (4) cut-off 19.4 GHz).
+`ref/gain_cell.sp` is the gain cell of the Lab 3 amplifier: W=120 nf=48 L=0.15, a ~17-ohm poly
+gate resistor, a 1:12 mirror bias (a four-finger slice of the cell) fed by a res_high_po,
+l_gate_section = 0.908 nH (the gate spiral `lg` of `labs/3-amplifier/ref/spirals.csv`) and
+c_line_extra = 73 fF (that spiral's capacitance to substrate). Its report: 11.27 dB estimate
+and 17.42 mA at tt; line impedance 59.5 ohm (19 %); eq. (4) cut-off 14.75 GHz (3.69 x 4 GHz).
+The milestone in `docs/spec-revision.md` was taken on the first cell (W=100 nf=40, 10.28 dB);
+the redesign that followed is recorded there too.

@@ -6,8 +6,8 @@ Produced by the checker from the rows of report.tsv.
 
 | check | min | typ | max | unit | limit | brief's figure | worst condition |
 |---|---|---|---|---|---|---|---|
-| gain | 9.666 | 10.28 | 10.91 | dB | >= 5 dB | at least 5 dB | ss 27C 1.8 V |
-| current | 16.34 | 16.78 | 17.24 | mA | <= 20 mA | at most 20 mA | ff 27C 1.8 V |
-| gain | 8.869 | 9.472 | 10.08 | dB | >= 4 dB | 4 dB of gain | ss 27C 1.62 V |
-| line_l | 9.107 | 9.107 | 9.107 | % | <= 40 % | - | tt 27C 1.8 V Zline 54.55 ohm vs Z0 50 ohm |
-| cutoff | 4.842 | 4.842 | 4.842 |  | >= 2.3 | - | tt 27C 1.8 V fc (4) = 19.37 GHz |
+| gain | 10.69 | 11.27 | 11.86 | dB | >= 5 dB | at least 5 dB | ss 27C 1.8 V |
+| current | 17.03 | 17.42 | 17.81 | mA | <= 20 mA | at most 20 mA | ff 27C 1.8 V |
+| gain | 9.85 | 10.42 | 10.98 | dB | >= 4 dB | 4 dB of gain | ss 27C 1.62 V |
+| line_l | 19.02 | 19.02 | 19.02 | % | <= 40 % | - | tt 27C 1.8 V Zline 59.51 ohm vs Z0 50 ohm |
+| cutoff | 3.688 | 3.688 | 3.688 |  | >= 2.3 | - | tt 27C 1.8 V fc (4) = 14.75 GHz |
