@@ -2,21 +2,21 @@
 // (labs/3-amplifier/ref/da_amp.sp, `.subckt da_amp in out vdd vss`).
 //
 // What it models (tt 27C 1.8 V, 50-ohm system):
-//   * input: 50 ohm resistive to vss (S11 -> -inf; the transistor level has -15.5 dB);
-//   * output: Thevenin source 2*vo behind 50 ohm (S22 -> -inf; transistor level -18 dB),
+//   * input: 50 ohm resistive to vss (S11 -> -inf; the transistor level has -15.4 dB);
+//   * output: Thevenin source 2*vo behind 50 ohm (S22 -> -inf; transistor level -16.2 dB),
 //     so that into a 50-ohm load v(out) = vo;
 //   * small-signal gain gain_db at low frequency, a first-order roll-off at fc
 //     (one pole on the input signal), then soft compression: vo = vsat*tanh(a*vf/vsat),
 //     vsat set so the output 1-dB compression point is op1db_dbm;
 //   * supply current idd drawn from vdd to vss (constant above ~0.3 V, tanh turn-on).
-// What it does not model: reverse isolation (S12 = 0; 26.7 dB at transistor level),
+// What it does not model: reverse isolation (S12 = 0; 24.9 dB at transistor level),
 // noise, the input/output DC blocks (in and out are DC-coupled to 50 ohm here), group
 // delay of the lines, corners, temperature and supply dependence of the gain.
 //
 // Parameter values: fitted to `tclsh bin/dalab grade 3 labs/3-amplifier/ref --quick
-// --out build/views-lab3` (tt 27C 1.8 V): S21 7.933 dB at 2.005 GHz and 7.487 dB (the
-// 3.965 GHz sample, taken as 4 GHz; sp_tt_27C_1.8_V.dat) -> first-order fit gain_db 8.092, fc 10.35 GHz;
-// output P1dB 3.011 dBm at 2 GHz (report.txt, p1db row); current 16.6 mA.
+// --out build/views-lab3` (tt 27C 1.8 V): S21 8.760 dB at 2.005 GHz and 8.578 dB (the
+// 3.965 GHz sample, taken as 4 GHz; sp_tt_27C_1.8_V.dat) -> first-order fit gain_db 8.825, fc 16.39 GHz;
+// output P1dB 3.209 dBm at 2 GHz (report.txt, p1db row); current 17.12 mA.
 // See views/README.md.
 `include "constants.vams"
 `include "disciplines.vams"
@@ -26,10 +26,10 @@ module da_amp(in, out, vdd, vss);
     electrical in, out, vdd, vss;
     electrical nf, nth;
 
-    parameter real gain_db   = 8.092   from (-40:60);     // low-frequency S21 (dB)
-    parameter real fc        = 10.35e9 from (0:inf);      // first-order roll-off corner (Hz)
-    parameter real op1db_dbm = 3.011   from (-40:40);     // output 1-dB compression (dBm, 50 ohm)
-    parameter real idd       = 16.6e-3 from [0:inf);      // supply current (A)
+    parameter real gain_db   = 8.825   from (-40:60);     // low-frequency S21 (dB)
+    parameter real fc        = 16.39e9 from (0:inf);      // first-order roll-off corner (Hz)
+    parameter real op1db_dbm = 3.209   from (-40:40);     // output 1-dB compression (dBm, 50 ohm)
+    parameter real idd       = 17.12e-3 from [0:inf);      // supply current (A)
     parameter real rin       = 50.0    from (0:inf);      // input resistance (ohm)
     parameter real rout      = 50.0    from (0:inf);      // output resistance (ohm)
     parameter real z0        = 50.0    from (0:inf);      // system impedance for op1db (ohm)

@@ -3,8 +3,8 @@
 * with n gm Z0/2 of the checker. Run from the repository root after
 * `make -f mk/views.mk views-osdi`:  ngspice -b views/gain_cell/test/gain_cell_va_bench.sp
 .model gcmod gain_cell
-Vg g 0 dc 0.8910 ac 1
-Vd vdd 0 dc 1.0824
+Vg g 0 dc 0.8753 ac 1
+Vd vdd 0 dc 1.05275
 Rd vdd d 25
 Ncell d g 0 gcmod
 .control

@@ -56,28 +56,28 @@ benches load it with `pre_osdi` in their `.control` block.
   P1dB (fundamental of tanh at 1 dB compression: x1 = 0.712697, F(x1) = 0.635192,
   computed numerically), constant supply current (tanh turn-on below ~0.3 V).
   Parameters from `tclsh bin/dalab grade 3 labs/3-amplifier/ref --quick --out build/views-lab3`,
-  tt 27C 1.8 V: S21 7.933 dB at 2.005 GHz and 7.487 dB (the 3.965 GHz sample, taken as 4 GHz)
-  (`sp_tt_27C_1.8_V.dat`) fitted by one pole -> `gain_db` 8.092, `fc` 10.35 GHz;
-  `op1db_dbm` 3.011 (p1db row); `idd` 16.6 mA (current row).
-- `gain_cell.va`: gate resistor 12.7 ohm, Cgs 81.28 fF, Cgd 24.68 fF, drain current
-  linearised about the bias point (id 4.100 mA at VGS 0.891 V, VDS 0.9799 V; gm 32.64 mS,
-  gds 1.816 mS) from `tclsh bin/dalab grade 2 labs/2-gain-cell/ref --out build/views-lab2`
+  tt 27C 1.8 V: S21 8.760 dB at 2.005 GHz and 8.578 dB (the 3.965 GHz sample, taken as 4 GHz)
+  (`sp_tt_27C_1.8_V.dat`) fitted by one pole -> `gain_db` 8.825, `fc` 16.39 GHz;
+  `op1db_dbm` 3.209 (p1db row); `idd` 17.12 mA (current row).
+- `gain_cell.va`: gate resistor 16.9 ohm, Cgs 96.66 fF, Cgd 29.61 fF, drain current
+  linearised about the bias point (id 4.270 mA at VGS 0.8753 V, VDS 0.9460 V; gm 36.61 mS,
+  gds 2.009 mS) from `tclsh bin/dalab grade 2 labs/2-gain-cell/ref --out build/views-lab2`
   (`run-tt-1.8/ngspice.log` RESULT lines; Cgs = -cgs + cgso, Cgd = cgd + cgdo).
 
 Model against transistor level (tt 27C 1.8 V, `make views-test`):
 
 | figure | transistor level (Lab 3 run) | da_amp.va |
 |---|---|---|
-| S21 at 2 GHz | 7.933 dB (2.005 GHz) | 7.933 dB |
-| S21 at 0.5 / 4 GHz | 8.143 / 7.479 dB | 8.082 / 7.487 dB |
-| small-signal gain, 2 GHz tran | 7.93 dB | 7.930 dB |
-| input P1dB at 2 GHz | -3.919 dBm | -3.914 dBm |
-| output P1dB at 2 GHz | 3.011 dBm | 3.016 dBm |
-| supply current | 16.6 mA | 16.6 mA |
-| S11 / S22 / S12 | -15.5 / -18.2 / -26.7 dB | -inf / -inf / -inf (ideal) |
+| S21 at 2 GHz | 8.760 dB (2.005 GHz) | 8.761 dB |
+| S21 at 0.5 / 4 GHz | 8.911 / 8.578 dB | 8.821 / 8.574 dB |
+| small-signal gain, 2 GHz tran | 8.756 dB | 8.757 dB |
+| input P1dB at 2 GHz | -4.547 dBm | -4.558 dBm |
+| output P1dB at 2 GHz | 3.209 dBm | 3.200 dBm |
+| supply current | 17.12 mA | 17.12 mA |
+| S11 / S22 / S12 | -15.4 / -16.2 / -24.9 dB | -inf / -inf / -inf (ideal) |
 
-gain_cell.va: 4.100 mA at the bias point; one cell into 25 ohm gives -2.15 dB at 1 GHz
-(gm·(25 || 1/gds)); four cells: 4·gm·25 = 10.28 dB, Lab 2's `gain` row.
+gain_cell.va: 4.270 mA at the bias point; one cell into 25 ohm gives -1.20 dB at 1 GHz
+(gm·(25 || 1/gds)); four cells: 4·gm·25 = 11.27 dB, Lab 2's `gain` row.
 
 **Datasheets** — `make views-datasheets` runs the two grader commands above and copies
 `build/views-lab3/datasheet.md` and `build/views-lab2/datasheet.md` under a first line naming
