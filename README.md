@@ -27,7 +27,7 @@ which `make deps` installs when run as root. No substitute packages are used.
 | lab | the student submits | the checker | reference |
 |---|---|---|---|
 | 1 lumped lines | `sections.sp`: L- and T-sections ending in a load | ngspice `.ac` Zin and two-port against seed 000 eqs. (5)-(10), computed in Tcl | 50-ohm sections, C = 60 fF |
-| 2 gain cell | `gain_cell.sp`: cell, on-chip bias, line section | op-point gm, Cgs, Cgd, C_tap; n gm Z0/2, line impedance, eq. (4) cut-off; sweep plot | the amplifier's cell, W=100 nf=40 |
+| 2 gain cell | `gain_cell.sp`: cell, on-chip bias, line section | op-point gm, Cgs, Cgd, C_tap; n gm Z0/2, line impedance, eq. (4) cut-off; sweep plot | the amplifier's cell, W=120 nf=48 |
 | 3 amplifier | `da_amp.sp` + `spirals.csv` | S-parameters, stability, P1dB over corners and temperature, mismatch yield | four-stage DA, 16.6 mA |
 | 4 layout (part 1) | `layout.tcl` (Magic, sandboxed) | full DRC, netgen LVS, spiral geometry read back | the amplifier's cells and spirals |
 

@@ -64,3 +64,32 @@ Lab rules set at this milestone: `zin_exact`, `zin_simple`, `z0_iter`, `term_mat
 sized the cell W=80 nf=16 with a tap capacitor and held the section inductance to 20 %; it was
 replaced before the milestone closed, when the Lab 3 block settled on W=100 nf=40 without tap
 capacitors, so that Lab 2's reference is the cell the amplifier uses.
+
+## After the milestone: the reference redesigned, no limit changed (2026-12-16)
+
+The planted half-width fault of Lab 3 must fail the gain row and no other (brief, invariants).
+On the first reference it failed `yield` too (4.43 dB at tt, 3.06 dB at ss 125 C, 3.97 dB mean at
+tt 1.62 V under mismatch). The limits stay; the reference was resized instead (reasoning and sweeps
+in `labs/3-amplifier/design-notes.md`): cells W=120 nf=48, gate resistor ~17 ohm (6 x 5.73 x 0.51),
+mirror W=10 nf=4 (a 1:12 four-finger slice) from res_high_po W=1 L=7.1, gate and drain spirals
+2.5 turns din 62 (0.908 nH, 73 fF), end sections 1.5 turns din 44 (0.237 nH).
+
+The milestone's hand analysis, redone on the new cell (`tclsh bin/dalab grade 2 labs/2-gain-cell/ref`):
+
+| condition | gm (mS) | Id (mA) | A = n gm Z0/2 (dB) | supply (mA) |
+|---|---|---|---|---|
+| tt 1.8 V | 36.61 | 4.270 | 11.27 | 17.42 |
+| ff 1.8 V | 39.15 | 4.366 | 11.86 | 17.81 |
+| ss 1.8 V | 34.25 | 4.174 | 10.69 | 17.03 |
+| tt 1.62 V | 33.17 | 3.523 | 10.42 | - |
+| ss 1.62 V | 31.08 | 3.430 | 9.85 | - |
+
+Gate line: tap capacitance 183.4 fF plus 73 fF of spiral capacitance; the 0.908 nH section gives
+59.5 ohm (19 %, `line_l_match` asks <= 40 %) and an eq. (4) cut-off of 14.75 GHz (3.69 x 4 GHz,
+`fc_ratio` asks >= 2.3). Each row's reasoning above holds with these figures: the current stays
+under 20 mA with 2.2 mA to spare at ff, P1dB's 3.16 mA peak per stage is below the 3.43 mA at ss
+1.62 V, and the estimate at ss 1.62 V (9.85 dB) is far above the yield gain.
+
+Full sign-off of the redesigned block (`make grade LAB=3`): S21 min 7.437 dB worst (ss 125 C),
+flatness 0.472 dB, S11 -14.85 dB, S22 -15.65 dB, S12 -24.49 dB, supply 17.57 mA (sf -40 C), P1dB
+2.674 dBm (ss 125 C), yield 40 of 40 (S21 min mean 7.97 dB); 121 rows pass.

@@ -58,37 +58,46 @@ over all conditions with the limits), `p1db.png` (Pout against Pin with each 1 d
 
 ## The reference (`ref/`)
 
-Four nfet_01v8 L=0.15 W=100 nf=40 at about 4 mA each, a ~13-ohm poly resistor in series with each
-gate, met5 spirals (gate 2.5 turns, drain 2 turns, 1.5-turn end sections), 50-ohm res_high_po
-terminations, 44 pF MiM DC blocks and decoupling, a 1:10 current-mirror bias. Its full sign-off
-(seen 2026-12-16): S21 min 6.30 dB worst (ss 125 C), flatness 0.76 dB worst, S11 -15.05 dB,
-S22 -15.61 dB, S12 -26.16 dB, supply 17.16 mA worst (ff -40 C), P1dB 2.42 dBm worst (ss 125 C),
-mu 1.03 (at 10 MHz, where the DC blocks make both ports nearly lossless reflections), yield 40 of
-40 (S21 min mean 6.90 dB, sigma 0.05 dB). The reasoning is in `design-notes.md`.
+Four nfet_01v8 L=0.15 W=120 nf=48 at about 4.2 mA each, a ~17-ohm poly resistor in series with each
+gate, met5 spirals (gate and drain 2.5 turns din 62 um, 1.5-turn end sections), 50-ohm res_high_po
+terminations, 44 pF MiM DC blocks and decoupling, a 1:12 current-mirror bias (a four-finger slice
+of the cell). Its full sign-off (`make grade LAB=3`, seen 2026-12-16): S21 min 7.44 dB worst
+(ss 125 C), flatness 0.47 dB worst, S11 -14.85 dB, S22 -15.65 dB, S12 -24.49 dB, supply 17.57 mA
+worst (sf -40 C), P1dB 2.67 dBm worst (ss 125 C), mu 1.03 (at 10 MHz, where the DC blocks make both
+ports nearly lossless reflections), yield 40 of 40 (S21 min mean 7.97 dB, sigma 0.05 dB). The
+reasoning, and why the cell is this size, is in `design-notes.md`.
 
 ## Planted faults (`tests/cases/lab3/`) and what they teach
 
 | case | change | fails |
 |---|---|---|
-| `half-width` | every cell W=50 nf=20, the mirror halved with them so each cell keeps its current | `gain`, `yield` |
+| `half-width` | every cell W=60 nf=24, the mirror slice halved with them so each cell keeps its current | `gain` |
 | `output-pad-cap` | 0.8 pF MiM from `out` to vss | `s22` |
 | `no-gate-resistor` | the four gate resistors left out | `stability` |
-| `bias-resistor-short` | mirror reference resistor 3.8 um instead of 6.2 um | `current` |
+| `bias-resistor-short` | mirror reference resistor 4.4 um instead of 7.1 um | `current` |
 | `ideal-resistor` | an ideal `R` as the drain termination | refused (exit 2) |
+| `missing-spiral-row` | `spirals.csv` lacks the `lend` row the deck uses | refused (exit 2) |
 
-Why S11, S22 and flatness survive the half-width cells: the lines' shunt capacitance is not all
-Cgs. Per gate tap the line sees about 80 fF of Cgs, about 50 fF of Miller Cgd and about 55 fF of
-spiral capacitance to substrate; halving the cell removes roughly 60 fF of the 190 fF, so the
-gate line moves from about 50 to 57-68 ohm (|Gamma| 0.07-0.15) and its cut-off rises. S11 stays
-near -16.7 dB, S22 -17 dB and the flatness improves (lower gm loads the lines less). The gain
-falls (4.4 dB at tt, 3.1 dB at ss 125 C). Why `yield` fails too: the yield row is the same gain
-limit again at 1.62 V under mismatch (S21 >= 4 dB); a cell that misses 5 dB at 1.8 V cannot keep
-4 dB at 1.62 V in 95 % of runs. With the mirror left as it is, the cells' current halves as well
-and P1dB fails besides (-0.43 dBm): output compression is set by the cell current (0 dBm needs
-3.16 mA peak per stage).
+### Why the half-width cell fails gain alone
 
-Two faults the course staff suggested do not fail one row alone in this topology, and are not
-planted: a wrong drain termination (about 19 ohm fails S22 at -9.3 dB but also gain at ss 125 C
-and current at ff -40 C, because the drain is fed through it; 100 ohm leaves S22 at -17 dB and
-costs P1dB instead), and a missing output DC block (the drain current then flows into the load:
-current 23.7 mA and P1dB -0.34 dBm fail together).
+A cell at half width that keeps its current loses about sqrt(2) of gm, 3 dB of S21. S11, S22 and
+flatness survive it because the lines' shunt capacitance is not all Cgs: per gate tap the line
+sees about 97 fF of Cgs, the Miller share of Cgd and 73 fF of spiral capacitance to substrate, and
+the 50-ohm terminations and the end sections set the match at the band edges; halving the cell
+lifts the gate line from about 60 to 74 ohm, and S11 stays near -12.5 dB, S22 -11.2 dB worst, while
+the lighter load flattens S21. `yield` survives because the reference was sized for it: the yield
+row asks 4 dB at tt 1.62 V, the gain row 5 dB at every corner at 1.8 V, and the corners and
+125 C cost the half-width block 1.3 dB more than 1.62 V does, so the 3-dB loss of a halved cell
+has to land in that window. The reference carries 8.6 dB at tt (7.4 dB at ss 125 C); halved, it
+measures 5.50 dB at tt, 4.19 dB at ss 125 C (gain fails at every 125 C corner) and keeps 5.0 dB mean
+at 1.62 V under mismatch (yield 40 of 40). The first reference (W=100, 7.5 dB at tt) could not:
+its half-width cell failed yield too. The sizing steps are in `design-notes.md`.
+
+### Faults that do not fail one row in this topology
+
+The course staff suggested a wrong termination value (S11 or S22 only) and a missing DC block
+(current or S22). Neither fails a single row here, so they are not planted (figures in
+`design-notes.md`): a wrong gate termination fails S11 and `yield` together, because the yield row
+holds S11 as well; a wrong drain termination shows first in the supply current (the drain is fed
+through it: 25 ohm leaves S22 at -11.6 dB and fails current at ff -40 C); a missing output DC block
+fails current and P1dB together; a missing input DC block shorts the gate bias.

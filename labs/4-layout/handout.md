@@ -59,16 +59,16 @@ had to differ from `da_amp.sp`.
 
 `ref/layout.tcl` (about 4.5 s for the whole flow):
 
-- `gain_cell`: nfet_01v8 W=100 nf=40 L=0.15 (40 fingers of 2.5 um, strapped), guard ring; gate
-  resistor 8 × res_high_po 5.73 × 0.51 in parallel with its guard ring on vss.
+- `gain_cell`: nfet_01v8 W=120 nf=48 L=0.15 (48 fingers of 2.5 um, strapped), guard ring; gate
+  resistor 6 × res_high_po 5.73 × 0.51 in parallel with its guard ring on vss.
 - `termination`: 3 × res_high_po 5.73 × 1.36 in parallel, 49.97 Ω.
 - `dc_block`, `decap`: 6 × 4 cap_mim_m3_1 30 × 30 um, 43.6 pF.
-- `gate_bias`: res_high_po W=1 L=6.2 (≈2.39 kΩ) from vdd to bias, diode-connected nfet W=10 nf=5
+- `gate_bias`: res_high_po W=1 L=7.1 (≈2.69 kΩ) from vdd to bias, diode-connected nfet W=10 nf=4
   L=0.15 from bias to vss, 6 × 4 MiM 30 × 30 from bias to vss.
-- `spiral_lg`, `spiral_ld`, `spiral_lend`: met5, 2.5 / 2 / 1.5 turns, width 6, spacing 2, din
-  44 / 52 / 40 um → dout 80 / 80 / 60 um, path 612 / 520 / 292 um, met4 underpass.
+- `spiral_lg`, `spiral_ld`, `spiral_lend`: met5, 2.5 / 2.5 / 1.5 turns, width 6, spacing 2, din
+  62 / 62 / 44 um → dout 98 / 98 / 64 um, path 792 / 792 / 316 um, met4 underpass.
 
-One device differs from `da_amp.sp`: the gate resistor's L=0.5. The kit's generator draws the
+The gate resistor is drawn, and written in `da_amp.sp`, at L=0.51, not the kit's minimum 0.5: the kit's generator draws the
 resistor body 0.16 um shorter than the length it extracts, and the full deck asks at least
 0.35 um (P+ poly.1a), so 0.51 um is the shortest DRC-clean length; the generated schematic uses
 0.51 and the report says so.

@@ -44,19 +44,19 @@ parasitic C, for re-simulation), `lvs/<cell>.lvs.{txt,json}`, step logs.
 
 | cell | devices | size (um) |
 |---|---|---|
-| gain_cell | nfet_01v8 W=100 nf=40 (2.5 um fingers) L=0.15, strapped, guard ring; 8 x res_high_po_5p73 L=0.51 in parallel (gate resistor, guard ring tied to vss) | 50.9 x 12.0 |
+| gain_cell | nfet_01v8 W=120 nf=48 (2.5 um fingers) L=0.15, strapped, guard ring; 6 x res_high_po_5p73 L=0.51 in parallel (gate resistor, guard ring tied to vss) | 38.4 x 12.0 |
 | termination | 3 x res_high_po_5p73 L=1.36 in parallel, 49.97 ohm | 19.8 x 7.2 |
 | dc_block, decap | 6 x 4 cap_mim_m3_1 30 x 30, 43.6 pF | 201.2 x 131.9 |
-| gate_bias | res_high_po W=1 L=6.2 (generic, ~2.39 kohm) vdd→bias, diode nfet W=10 nf=5 L=0.15 bias→vss, 6 x 4 MiM 30 x 30 bias→vss | 216.7 x 131.9 |
-| spiral_lg / _ld / _lend | met5, 2.5 / 2 / 1.5 turns, w 6, s 2, din 44 / 52 / 40: dout 80 / 80 / 60, path 612 / 520 / 292 um | 96 x 80 / 89 x 80 / 76 x 60 (with pads) |
+| gate_bias | res_high_po W=1 L=7.1 (generic, ~2.69 kohm) vdd→bias, diode nfet W=10 nf=4 L=0.15 bias→vss, 6 x 4 MiM 30 x 30 bias→vss | 216.2 x 131.9 |
+| spiral_lg / _ld / _lend | met5, 2.5 / 2.5 / 1.5 turns, w 6, s 2, din 62 / 62 / 44: dout 98 / 98 / 64, path 792 / 792 / 316 um | 114 x 98 / 114 x 98 / 80 x 64 (with pads) |
 
-The one deviation from `da_amp.sp`: its gate resistor is `res_high_po W=5.73 L=0.5`.
-The kit's Magic generator draws the xhrpoly body 0.16 um shorter than the length
+Why da_amp's gate resistor is `res_high_po W=5.73 L=0.51` and not the kit's minimum 0.5:
+the kit's Magic generator draws the xhrpoly body 0.16 um shorter than the length
 it extracts (tech file `l=l+0.16`), and the full deck asks xhrpoly >= 0.35 um both
 ways (P+ poly.1a): L=0.5 gives 8 DRC errors, 0.51 is the shortest clean length.
 `schematics.tcl` writes 0.51 (`hipo_lmin`) and the report notes it
 (`RESULT deviation gain_cell XRg1 L 0.5 0.51 ...`). By the field-notes formula
-8 x 5.73 x 0.5 is 12.6 ohm (0.51: 12.7), not the 10 ohm da_amp's comment says.
+6 x 5.73 x 0.51 is 16.9 ohm.
 
 ## Notes
 
@@ -67,7 +67,7 @@ ways (P+ poly.1a): L=0.5 gives 8 DRC errors, 0.51 is the shortest clean length.
   check, not by LVS.
 - res_high_po widths other than the kit's five (da_amp's Rref, W=1) are drawn with
   the next narrower kit generator with its width limits opened (`wmin`/`wmax`) and
-  extract as the generic `sky130_fd_pr__res_high_po w=1 l=6.2`.
+  extract as the generic `sky130_fd_pr__res_high_po w=1 l=7.1`.
 - Spiral construction (`spiral_draw`, convention of `lib/spiral.tcl`): outer terminal
   at (-d/2, -d/2), d = dout - w, segments E, N, W, S, ... (counter-clockwise,
   inwards) of lengths d, d, d, d-p, d-p, d-2p, ..., p = w + s, each painted w wide
