@@ -83,6 +83,9 @@ proc dalab::ngspice::run_jobs {jobs {timeout ""} {label ""}} {
     set out {}
     array unset running
     set slots [dalab::ncores]
+    # one ngspice per core, each single-threaded: ngspice 45 is built with OpenMP, and two
+    # runs of two spinning threads each on a 2-core machine took 100 s instead of 9 s
+    set ::env(OMP_NUM_THREADS) 1
     set t0 [clock milliseconds]
     while {[llength $queue] || [array size running]} {
         while {[llength $queue] && [array size running] < $slots} {
