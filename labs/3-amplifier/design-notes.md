@@ -75,8 +75,8 @@ Faults tried and not planted, because they do not fail one row (quick form, this
   every drain: current, gain, S22 and P1dB all fail, not S22 alone.
 
 ## Results of the reference (full sign-off, `make grade LAB=3`)
-Figures as printed in `build/grade/lab3/report.tsv` (19 ngspice runs on 8 cores, 169.8 s wall while
-another job shared the machine); mu is the Edwards-Sinsky minimum 10 MHz-100 GHz, Idd in mA, P1dB
+Figures as printed in `build/grade/lab3/report.tsv` (19 ngspice runs on 8 cores, 101.5 s wall in a
+later run with the same figures); mu is the Edwards-Sinsky minimum 10 MHz-100 GHz, Idd in mA, P1dB
 output in dBm.
 ```
 condition         s21min   flat     s11     s22     s12     mu    Idd   P1dB

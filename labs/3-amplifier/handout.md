@@ -37,9 +37,9 @@ row per distinct spiral. Lab 4 draws these same spirals and checks the drawing a
 
 Conditions: full sign-off (`tclsh bin/dalab grade 3 DIR`) is tt, ff, ss, sf, fs at -40, 27 and
 125 C at 1.8 V, each with the compression sweep, and 40 Monte Carlo seeds: 19 ngspice runs in
-parallel over the cores (112 s on 8 cores for the reference). The quick form (`--quick`, used by
+parallel over the cores, one single-threaded ngspice per core (101.5 s on 8 cores for the reference). The quick form (`--quick`, used by
 CI and the tests) is tt 27 C, ff -40 C and ss 125 C, compression at tt 27 C and ss 125 C, and 10
-seeds (about 11 s on 8 cores). Progress is printed per run.
+seeds (about 11 s on 8 cores, 24 s on 2). Progress is printed per run.
 
 Compression: the input port's tone is stepped from -30 to +12 dBm of available power; the
 fundamental of v(out) is taken by a DFT over the last 8 periods of a 10 ns run with 2 ps steps.
