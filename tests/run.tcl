@@ -92,6 +92,12 @@ test "views: symbols netlist as their subcircuits, Verilog-A models compile and 
     if {[catch {exec make -C $root -s -f mk/views.mk views-test 2>@1} out]} { error [lindex [split $out \n] end] }
     assert {[string match "*symbols: netlist lines ok*" $out]} "xschem netlist lines: $out"
     assert {[regexp {RESULT va op1db (-?[0-9.]+) dBm} $out -> p] && $p >= [dalab::spec::limit p1db]} "the da_amp model compresses below the P1dB row: $out"
+    # every LEF pin says its direction and use (a placer needs both)
+    foreach lef [glob [file join $root views * *.lef]] {
+        set f [open $lef]; set text [read $f]; close $f
+        set pins [regexp -all -inline {PIN (\S+)\n\s+DIRECTION \S+ ;\n\s+USE \S+ ;} $text]
+        assert {[llength $pins] / 2 == [regexp -all {\n\s+PIN } $text]} "[file tail $lef]: a pin without DIRECTION/USE"
+    }
     return [string map {\n "; "} [string trim $out]]
 }
 

@@ -10,6 +10,17 @@
 set layout_dir [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/grade/lab4/layout"}]
 set views_dir  [expr {[info exists ::env(VIEWS_DIR)] ? $::env(VIEWS_DIR) : "views"}]
 set cells {termination dc_block decap gain_cell gate_bias spiral_lg spiral_ld spiral_lend}
+# LEF DIRECTION / USE of each pin (set on the loaded cell before writing; the .mag is not saved)
+set pin_kinds {
+    termination {a {inout signal} b {inout signal}}
+    dc_block    {top {inout signal} bottom {inout signal}}
+    decap       {top {inout power} bottom {inout ground}}
+    gain_cell   {drain {output signal} gate {input signal} vss {inout ground}}
+    gate_bias   {vdd {inout power} bias {output signal} vss {inout ground}}
+    spiral_lg   {a {inout signal} b {inout signal}}
+    spiral_ld   {a {inout signal} b {inout signal}}
+    spiral_lend {a {inout signal} b {inout signal}}
+}
 
 set layout_dir [file normalize $layout_dir]
 set views_dir  [file normalize $views_dir]
@@ -29,6 +40,13 @@ foreach cell $cells {
         puts "make_lef: $cell has no ports"
         incr failed
         continue
+    }
+    dict for {pin kind} [dict get $pin_kinds $cell] {
+        lassign $kind class use
+        if {[catch {port $pin class $class; port $pin use $use} err]} {
+            puts "make_lef: $cell pin $pin: $err"
+            incr failed
+        }
     }
     file mkdir [file join $views_dir $cell]
     set out [file join $views_dir $cell $cell]
