@@ -89,8 +89,8 @@ the command and the date. Do not edit them by hand.
   cells only). No placeholder LEF was written.
 - No Verilog-A model for gate_bias or the Lab 4 passive cells; no symbols for the Lab 4
   cells (they are not subckts of their own in a reference deck).
-- LEF pins carry no DIRECTION / USE (the Magic ports have no class/use set); the
-  obstructions are whole-layer (`-hide`).
+- The LEF obstructions are whole-layer (`-hide`). Pin DIRECTION / USE are set by
+  `views/make_lef.tcl` (table `pin_kinds`); the test suite checks every pin has both.
 - da_amp.va: tt 27C 1.8 V only (no corners, temperature or supply dependence), no S12,
   no noise, input/output DC-coupled (the real block has MiM DC blocks), no line group delay.
   gain_cell.va: small-signal only (tangent-line drain current, no clipping), no drain
