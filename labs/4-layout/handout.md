@@ -75,4 +75,9 @@ resistor body 0.16 um shorter than the length it extracts, and the full deck ask
 
 Planted faults (`tests/cases/lab4/`): `spacing-cut` (a met1 patch 0.055 um from the bias cell's
 vdd strap) fails DRC alone; `missing-turn` (`spiral_lg` drawn with one turn fewer than the table
-says) fails the geometry check alone; `exec-in-layout` is refused by the sandbox.
+says) fails the geometry check alone; `opened-termination` (the termination's top bar cut
+between two resistor heads: two of its three segments no longer reach pin a, 150 ohm instead of
+50) and `shorted-termination` (a met1 strap from pin a to pin b across the last segment) each
+fail LVS alone, their metal staying DRC-clean; `exec-in-layout` is refused by the sandbox.
+The brief's "opened drain termination fails S22" needs the block laid out whole and
+re-simulated after extraction (part 2); here the opened net is caught by LVS on the cell.
