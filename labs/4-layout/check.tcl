@@ -3,12 +3,13 @@
 # parameters its lumped model uses. The flow itself lives in layout/run_cell_checks.tcl
 # (sandboxed build in Magic, DRC, extraction, netgen LVS, geometry read-back).
 namespace eval lab {
-    variable title "Layout (part 1): cells in Magic Tcl, DRC, LVS and the spirals' geometry"
+    variable title "Layout: cells and the whole amplifier in Magic Tcl, DRC, LVS, the spirals' geometry and the area"
     variable default_corners {}
     variable checks {
         drc      "drc(full) on each cell: error count from 'drc listall why', every rule that fires is printed"
         lvs      "netgen LVS of each cell's ext2spice netlist against its schematic: unique match, pins, device sizes, no property errors"
         geometry "each spiral read back from the layout (turns, width, spacing, inner/outer diameter, path length) against its row of spirals.csv and lib/spiral.tcl's model"
+        area     "bounding box of the whole amplifier da_amp (part 2) against the area row"
     }
     variable timeout 600
 }
@@ -88,8 +89,15 @@ proc lab::grade {ctx} {
                 lappend devs "$cell $inst $param $from -> $to ($why)"
             }
             time { lappend times "[lindex $r 1] [lindex $r 2] s" }
+            area {
+                lassign $r - cell w h
+                set area_seen 1
+                dalab::report::row area "$cell bounding box" [expr {$w * $h / 1e6}] area \
+                    [format "%.1f x %.1f um" $w $h]
+            }
         }
     }
+    if {![info exists area_seen]} { dalab::report::row_error area "da_amp" "no da_amp cell was drawn" area }
     if {!$seen} { dalab::ungradable "the layout flow printed no results (see [dict get $ctx out]/flow.log)" }
     foreach d $devs { dalab::report::note "schematic differs from da_amp: $d" }
     dalab::report::note "wall times: [join $times {, }]"

@@ -20,7 +20,7 @@ source $env(OBL_SPIRAL_TABLE)
 cd $env(OBL_BUILD)
 units microns
 set labprocs {gain_cell_draw termination_draw mim_draw gate_bias_draw spiral_draw
-    spiral::model spiral::segments res_high_po_ohms}
+    da_amp_draw spiral::model spiral::segments res_high_po_ohms}
 set r [::obl::sandbox::run $env(OBL_SUBMISSION) -procs $labprocs -roots [list $here] \
     -preset [list spiral_table $spiral_table]]
 switch -- [dict get $r status] {
@@ -46,6 +46,14 @@ foreach cell $env(OBL_CELLS) {
     } else {
         puts "RESULT build_cell $cell missing"
     }
+}
+# part 2: the drawn block's bounding box, for the area row
+if {"da_amp" in $have} {
+    load da_amp
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts [format "RESULT area da_amp %.3f %.3f" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    select clear
 }
 writeall force
 puts [format "RESULT time build %.2f" [expr {([::tcl::clock::milliseconds] - $t0) / 1000.0}]]

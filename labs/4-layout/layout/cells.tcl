@@ -418,3 +418,6 @@ proc spiral_draw {name geom} {
     ::obl::finish
     return $name
 }
+
+# ---- 6. the whole amplifier (part 2) ----------------------------------------
+source [file join [file dirname [info script]] block.tcl]

@@ -86,6 +86,8 @@ dict for {name g} $spiral_table {
     puts "RESULT spiral $name [list $g]"
     lappend cells [::obl::sch::spiral_cell $name]
 }
+# part 2: the whole amplifier, assembled from those cells
+lappend cells da_amp
 set amp [input da_amp.sp]
 if {[catch {::obl::sch::write_all $amp $spiral_table [file join $build schematics]} devs]} {
     puts "RESULT build error \"schematics from [file tail $amp]: [string map {\" '} $devs]\""

@@ -39,3 +39,7 @@ dict for {nm geom} $spiral_table {
     puts "spiral_$nm: dout [dict get [spiral::model $geom] dout] um,\
         path [dict get [spiral::model $geom] length] um"
 }
+
+# part 2: the whole amplifier from those cells (layout/block.tcl: placement, met5
+# lines, met3 vss and met4 vdd rails; pin positions read from the cells)
+da_amp_draw da_amp

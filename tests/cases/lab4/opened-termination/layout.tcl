@@ -38,6 +38,10 @@ dict for {nm geom} $spiral_table {
         path [dict get [spiral::model $geom] length] um"
 }
 
+# part 2: the whole amplifier from those cells (layout/block.tcl: placement, met5
+# lines, met3 vss and met4 vdd rails; pin positions read from the cells)
+da_amp_draw da_amp
+
 # planted fault: the termination's top bar is cut between the first and the second
 # resistor head (x -3.545 .. -2.665, the 0.88 um gap between the heads' own met1), so
 # two of the three 150-ohm segments no longer reach pin a: the net is opened, the

@@ -38,6 +38,10 @@ dict for {nm geom} $spiral_table {
         path [dict get [spiral::model $geom] length] um"
 }
 
+# part 2: the whole amplifier from those cells (layout/block.tcl: placement, met5
+# lines, met3 vss and met4 vdd rails; pin positions read from the cells)
+da_amp_draw da_amp
+
 # planted fault: a met1 strap across the right-hand resistor, from the top bar (pin a)
 # to the bottom bar (pin b): the termination is shorted; the strap keeps every metal
 # rule, so only LVS sees it

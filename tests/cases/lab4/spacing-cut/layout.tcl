@@ -38,6 +38,10 @@ dict for {nm geom} $spiral_table {
         path [dict get [spiral::model $geom] length] um"
 }
 
+# part 2: the whole amplifier from those cells (layout/block.tcl: placement, met5
+# lines, met3 vss and met4 vdd rails; pin positions read from the cells)
+da_amp_draw da_amp
+
 # planted fault: the vdd strap of gate_bias runs up from the reference resistor's
 # top head past the resistor's cell, and a floating met1 patch sits 0.055 um
 # beside it above that cell (met1.2 asks 0.14 um); nothing touches, so the
