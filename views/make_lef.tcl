@@ -9,7 +9,7 @@
 # kept open). Env: LAYOUT_DIR, VIEWS_DIR override the two folders. Run from the repo root.
 set layout_dir [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/grade/lab4/layout"}]
 set views_dir  [expr {[info exists ::env(VIEWS_DIR)] ? $::env(VIEWS_DIR) : "views"}]
-set cells {termination dc_block decap gain_cell gate_bias spiral_lg spiral_ld spiral_lend}
+set cells {termination dc_block decap gain_cell gate_bias spiral_lg spiral_ld spiral_lend da_amp}
 # LEF DIRECTION / USE of each pin (set on the loaded cell before writing; the .mag is not saved)
 set pin_kinds {
     termination {a {inout signal} b {inout signal}}
@@ -20,6 +20,7 @@ set pin_kinds {
     spiral_lg   {a {inout signal} b {inout signal}}
     spiral_ld   {a {inout signal} b {inout signal}}
     spiral_lend {a {inout signal} b {inout signal}}
+    da_amp      {in {input signal} out {output signal} vdd {inout power} vss {inout ground}}
 }
 
 set layout_dir [file normalize $layout_dir]

@@ -13,7 +13,7 @@ root); generated layouts, `.osdi`, netlists and logs stay under `build/`.
 
 | cell | symbol | LEF | Verilog-A | datasheet |
 |---|---|---|---|---|
-| da_amp (`labs/3-amplifier/ref/da_amp.sp`) | `da_amp/da_amp.sym` | **none** (see Missing) | `da_amp/da_amp.va` + `da_amp/test/da_amp_va_bench.sp` | `da_amp/datasheet.md` (Lab 3) |
+| da_amp (`labs/3-amplifier/ref/da_amp.sp`) | `da_amp/da_amp.sym` | `da_amp/da_amp.lef` (Lab 4 part 2, 980.6 x 374.0 um) | `da_amp/da_amp.va` + `da_amp/test/da_amp_va_bench.sp` | `da_amp/datasheet.md` (Lab 3) |
 | gain_cell (`labs/2-gain-cell/ref/gain_cell.sp`) | `gain_cell/gain_cell.sym` | `gain_cell/gain_cell.lef` | `gain_cell/gain_cell.va` + `gain_cell/test/gain_cell_va_bench.sp` | `gain_cell/datasheet.md` (Lab 2) |
 | gate_bias (same deck) | `gate_bias/gate_bias.sym` | `gate_bias/gate_bias.lef` | none | none of its own (its current is in Lab 2's `current` row) |
 | termination, dc_block, decap, spiral_lg, spiral_ld, spiral_lend (Lab 4 cells) | - | `<cell>/<cell>.lef` | - | - |
@@ -85,8 +85,6 @@ the command and the date. Do not edit them by hand.
 
 ## Missing
 
-- **No LEF for da_amp**: there is no whole-block layout of the amplifier yet (Lab 4 draws the
-  cells only). No placeholder LEF was written.
 - No Verilog-A model for gate_bias or the Lab 4 passive cells; no symbols for the Lab 4
   cells (they are not subckts of their own in a reference deck).
 - The LEF obstructions are whole-layer (`-hide`). Pin DIRECTION / USE are set by
