@@ -2,6 +2,8 @@
 # full deck, LVS-clean against its schematic, and the spiral's drawn geometry tied to the
 # parameters its lumped model uses. The flow itself lives in layout/run_cell_checks.tcl
 # (sandboxed build in Magic, DRC, extraction, netgen LVS, geometry read-back).
+package require dalab::spiral
+
 namespace eval lab {
     variable title "Layout: cells and the whole amplifier in Magic Tcl, DRC, LVS, the spirals' geometry and the area"
     variable default_corners {}
@@ -10,7 +12,11 @@ namespace eval lab {
         lvs      "netgen LVS of each cell's ext2spice netlist against its schematic: unique match, pins, device sizes, no property errors"
         geometry "each spiral read back from the layout (turns, width, spacing, inner/outer diameter, path length) against its row of spirals.csv and lib/spiral.tcl's model"
         area     "bounding box of the whole amplifier da_amp (part 2) against the area row"
+        postlayout "the extracted da_amp (parasitic C; spirals as the lab's model of the geometry read back from the layout) in Lab 3's bench at tt 27C 1.8 V: every Lab 3 row"
     }
+    # the extracted block runs in Lab 3's bench (one run: S-parameters, stability,
+    # current and the 2 GHz compression sweep)
+    variable post_condition {tt 27 1.8}
     variable timeout 600
 }
 
@@ -97,8 +103,110 @@ proc lab::grade {ctx} {
             }
         }
     }
+    postlayout $ctx $build $results
     if {![info exists area_seen]} { dalab::report::row_error area "da_amp" "no da_amp cell was drawn" area }
     if {!$seen} { dalab::ungradable "the layout flow printed no results (see [dict get $ctx out]/flow.log)" }
     foreach d $devs { dalab::report::note "schematic differs from da_amp: $d" }
     dalab::report::note "wall times: [join $times {, }]"
+}
+
+# Post-layout simulation of the whole amplifier: the flat extracted netlist with
+# the parasitic capacitance Magic finds (no parasitic resistance), each spiral -- it
+# extracts as a wire and its 1 um rm5 lead -- replaced by the L and R of the lab's
+# model of the geometry read back from the layout (a spiral drawn short is simulated
+# short); its capacitance to substrate is already in the extraction.  Lab 3's corner
+# bench, without the compression sweep: on the finger-level extracted netlist it ran
+# for over 20 minutes, and output P1dB is set by the cell current, which the run's
+# operating point gives.
+proc lab::postlayout {ctx build results} {
+    variable post_condition
+    variable timeout
+    lassign $post_condition corner temp vdd
+    set cond "$corner ${temp}C $vdd V extracted"
+    set rows {gain s21_min_db gain  flatness flatness_db flatness  s11 s11_max_db s11
+        s22 s22_max_db s22  s12 s12_max_db s12  stability mu_min stability  current idd_ma current}
+    set flat [file join $build da_amp_flat.spice]
+    set hier [file join $build da_amp.spice]
+    set fail {apply {{rows cond why} {
+        foreach {- key spec} $rows { dalab::report::row_error postlayout "$spec, $cond" $why $spec }
+    }}}
+    if {![file isfile $flat] || ![file isfile $hier]} {
+        {*}$fail $rows $cond "no extracted da_amp (the layout has no cell da_amp)"
+        return
+    }
+    # the spirals as drawn: turns, width, spacing, din read back by the geometry step
+    set drawn {}
+    set metal {}
+    foreach r $results {
+        switch -- [lindex $r 0] {
+            geom   { dict set drawn [lindex $r 1] [lindex $r 2] [lindex $r 3] }
+            spiral { dict set metal spiral_[lindex $r 1] [dict get [lindex $r 2] metal] }
+        }
+    }
+    set out [file join [dict get $ctx out] postlayout]
+    file mkdir $out
+    set csv "name,turns,width,spacing,din,metal\n"
+    dict for {sp g} $drawn {
+        if {![dict exists $metal $sp]} continue
+        set row [list $sp]
+        foreach k {turns width spacing din} {
+            if {![dict exists $g $k] || ![string is double -strict [dict get $g $k]]} { set row {}; break }
+            lappend row [dict get $g $k]
+        }
+        if {[llength $row]} { append csv [join [concat $row [list [dict get $metal $sp]]] ,] \n }
+    }
+    dalab::ngspice::write_file [file join $out spirals_drawn.csv] $csv
+    set spirals [file join $out spirals_lr.sp]
+    if {[catch {
+        spiral::write_file $spirals [file join $out spirals_drawn.csv]
+        set lr [lsearch -all -inline -not -glob [split [dalab::ngspice::read_file $spirals] \n] "Csub_*"]
+        dalab::ngspice::write_file $spirals [join $lr \n]
+    } msg]} {
+        {*}$fail $rows $cond "spirals as drawn: $msg"
+        return
+    }
+    set have [lmap r [spiral::read_csv [file join $out spirals_drawn.csv]] {dict get $r name}]
+    # which spiral each pair of nets is: from the hierarchical (LVS) extraction
+    set pairs {}
+    foreach ln [split [dalab::ngspice::read_file $hier] \n] {
+        if {[regexp {^X\S+\s+(\S+)\s+(\S+)\s+(spiral_\S+)\s*$} $ln -> a b c] && $c in $have} {
+            dict set pairs "$a $b" $c
+        }
+    }
+    set body {}
+    set k 0
+    foreach ln [split [dalab::ngspice::read_file $flat] \n] {
+        if {[regexp {^R\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_generic_m[45]\s} $ln -> a b] && [dict exists $pairs "$a $b"]} {
+            set ln "Xspiral_[incr k] $a $b vss [dict get $pairs "$a $b"]"
+        }
+        if {[regexp -nocase {^\.end\s*$} $ln]} continue
+        lappend body [regsub -all {\mVSUBS\M} $ln vss]
+    }
+    if {$k != [dict size $pairs]} {
+        {*}$fail $rows $cond "found $k of the [dict size $pairs] spirals in the flat extraction"
+        return
+    }
+    set net [file join $out da_amp_post.sp]
+    dalab::ngspice::write_file $net ".subckt da_amp in out vdd vss\n[join $body \n]\n.ends da_amp\n"
+    # the layout's label text reaches this netlist: hold it to the deck rules
+    dalab::sandbox::load_deck $net [dict get $ctx labdir]
+    set lab3 [file join [file dirname [dict get $ctx labdir]] 3-amplifier benches]
+    set deck [dalab::ngspice::fill [dalab::ngspice::read_file [file join $lab3 corner.sp]] [dict create \
+        KIT_LIB [dalab::ngspice::kit_lib] CORNER $corner TEMP $temp VDD $vdd \
+        SUBMISSION $net SPIRALS $spirals P1DB ""]]
+    set rundir [file join $out run]
+    dalab::ngspice::prepare $rundir $deck
+    puts stderr "Lab 4: post-layout simulation of the extracted da_amp ($corner ${temp}C $vdd V, $k spirals as drawn)"
+    set res [dict get [dalab::ngspice::run_jobs [list [dict create name post rundir $rundir]] 300 "run"] post]
+    set why [dalab::ngspice::why $res]
+    if {$why eq "" && [dalab::ngspice::value $res s21_min_db] eq ""} { set why "the S-parameter analysis printed no figures" }
+    if {$why ne ""} { {*}$fail $rows $cond $why; return }
+    foreach {- key spec} $rows {
+        set v [dalab::ngspice::value $res $key]
+        if {$v eq ""} {
+            dalab::report::row_error postlayout "$spec, $cond" [dalab::ngspice::first_error $res] $spec
+        } else {
+            dalab::report::row postlayout "$spec, $cond" $v $spec
+        }
+    }
 }

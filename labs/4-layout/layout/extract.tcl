@@ -7,7 +7,8 @@
 #                     cthresh 0 netgen sees every parasitic C as a device and
 #                     no cell matches (measured), so LVS uses this one.
 #   <cell>_pex.spice  ext2spice lvs + cthresh 0: parasitic C to substrate and
-#                     between nets, for re-simulation after extraction.
+#                     between nets.
+#   da_amp_flat.spice the same, flattened: what Lab 4 re-simulates.
 # Prints RESULT extract <cell> ok|error and RESULT time extract <s>.
 
 set t0 [::tcl::clock::milliseconds]
@@ -24,6 +25,14 @@ foreach cell $env(OBL_CELLS) {
         ext2spice -o [file join $env(OBL_BUILD) $cell.spice]
         ext2spice cthresh 0
         ext2spice -o [file join $env(OBL_BUILD) ${cell}_pex.spice]
+        if {$cell eq "da_amp"} {
+            # flat, for the post-layout simulation: the hierarchical netlist carries
+            # negative parent-child capacitance corrections (seen: -0.6 pF on out)
+            # that only add up in a flat extraction
+            ext2spice hierarchy off
+            ext2spice -o [file join $env(OBL_BUILD) da_amp_flat.spice]
+            ext2spice hierarchy on
+        }
     } err]} {
         puts "RESULT extract $cell error \"$err\""
     } else {

@@ -42,10 +42,11 @@ dict for {nm geom} $spiral_table {
 # lines, met3 vss and met4 vdd rails; pin positions read from the cells)
 da_amp_draw da_amp
 
-# planted fault: the termination's top bar is cut between the first and the second
-# resistor head (x -3.545 .. -2.665, the 0.88 um gap between the heads' own met1), so
-# two of the three 150-ohm segments no longer reach pin a: the net is opened, the
-# cell measures 150 ohm instead of 50, and the metal left is still DRC-clean
-load termination
-box -3.545 0.98 -2.665 2.38
-erase metal1
+# planted fault (the brief's): the drain-line termination opened in the layout. In
+# da_amp the met5 wire from the drain termination's via stack (pin b) to the drain
+# line's first tap (d1, spiral_ld_0's pad a) is cut 3 um wide, between the
+# termination cell (east edge x 61.665) and the tap's drain wire (x 73.665); the
+# metal left is DRC-clean
+load da_amp
+box 63 155 66 163.5
+erase metal5
