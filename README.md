@@ -12,7 +12,7 @@ brief's figure.
     make test             # installs what is missing, runs every test; ends "N passed, N failed"
 
 `make grade LAB=N SUB=path/to/submission CORNERS=tt,ff,ss QUICK=1` grades another lab or
-submission (LAB 1 lumped lines, 2 gain cell, 3 amplifier, 4 layout of the cells).
+submission (LAB 1 lumped lines, 2 gain cell, 3 amplifier, 4 layout of the cells and the whole block).
 Directly: `tclsh bin/dalab grade LAB SUBMISSION [--corners LIST] [--quick] [--out DIR]`,
 `tclsh bin/dalab checks LAB` (what each check measures), `tclsh bin/dalab spec` (the table).
 Exit 0: every check passes; 1: a check fails; 2: the submission cannot be graded (the reason,
@@ -29,7 +29,7 @@ which `make deps` installs when run as root. No substitute packages are used.
 | 1 lumped lines | `sections.sp`: L- and T-sections ending in a load | ngspice `.ac` Zin and two-port against seed 000 eqs. (5)-(10), computed in Tcl | 50-ohm sections, C = 60 fF |
 | 2 gain cell | `gain_cell.sp`: cell, on-chip bias, line section | op-point gm, Cgs, Cgd, C_tap; n gm Z0/2, line impedance, eq. (4) cut-off; sweep plot | the amplifier's cell, W=120 nf=48 |
 | 3 amplifier | `da_amp.sp` + `spirals.csv` | S-parameters, stability, P1dB over corners and temperature, mismatch yield | four-stage DA, 16.6 mA |
-| 4 layout (part 1) | `layout.tcl` (Magic, sandboxed) | full DRC, netgen LVS, spiral geometry read back | the amplifier's cells and spirals |
+| 4 layout | `layout.tcl` (Magic, sandboxed) | full DRC, netgen LVS, spiral geometry read back, block area, post-layout S-parameters of the extracted block (spirals as drawn) in Lab 3's bench | the amplifier's cells and spirals, and da_amp assembled from them |
 
 Handouts: `labs/N-*/handout.md`. The specification table and its milestone: `spec/spec.csv`,
 `docs/spec-revision.md`.

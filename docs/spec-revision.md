@@ -93,3 +93,6 @@ under 20 mA with 2.2 mA to spare at ff, P1dB's 3.16 mA peak per stage is below t
 Full sign-off of the redesigned block (`make grade LAB=3`): S21 min 7.437 dB worst (ss 125 C),
 flatness 0.472 dB, S11 -14.85 dB, S22 -15.65 dB, S12 -24.49 dB, supply 17.57 mA (sf -40 C), P1dB
 2.674 dBm (ss 125 C), yield 40 of 40 (S21 min mean 7.97 dB); 121 rows pass.
+
+The `area` row is now measured (Lab 4 part 2): the reference da_amp is 980.6 x 374.0 um,
+0.367 mm2, against the 0.9 mm2 limit and the milestone's floor-plan estimate of about 0.5 mm2.

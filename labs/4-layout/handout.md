@@ -1,4 +1,4 @@
-# Lab 4 (part 1): the amplifier's cells in Magic Tcl — DRC, LVS and the spirals' geometry
+# Lab 4: the amplifier laid out in Magic Tcl — cells, the whole block, DRC, LVS, geometry, area, post-layout
 
 There is no field solver in this course: the spirals are simulated with the lab's own lumped
 model (modified-Wheeler inductance, series R from sheet resistance, shunt C to substrate; see
@@ -6,7 +6,9 @@ model (modified-Wheeler inductance, series R from sheet resistance, shunt C to s
 drawn geometry back. In this part you draw the cells of the Lab 3 amplifier
 (`labs/3-amplifier/ref/da_amp.sp`) with Magic Tcl, device for device, and the checker runs the
 kit's full DRC deck, netgen LVS against schematics generated from that netlist, and the geometry
-check on each spiral.
+check on each spiral. In part 2 you assemble the whole amplifier from those cells: the checker
+runs DRC and LVS on the block, measures its area, extracts it and re-simulates it in Lab 3's
+bench.
 
 ## What you submit
 
@@ -27,6 +29,14 @@ the lab's devices (`magic::gencell_create`). Your script runs in a sandbox: anyt
 (`exec`, `open`, `file`, `socket`, `cd`, `source` from outside the lab, writing files) stops the
 run with the command and line named.
 
+Part 2: the script also draws the cell `da_amp` with ports `in`, `out`, `vdd`, `vss`, built from
+instances of those cells (`getcell`) and your routing. The reference uses the lab's
+`da_amp_draw` (`layout/block.tcl`): gate line in a row at y = 0, drain line in a row above, the
+four gain cells between, 6 um met5 lines, a met3 vss rail and a met4 vdd rail; it reads every
+pin position from the drawn cells, so it follows their parameters. Its LVS schematic is
+generated from `da_amp.sp` as well: each group of devices becomes an instance of its cell and
+each spiral an instance of its spiral cell, with da_amp's nets.
+
 The LVS schematics are generated from `da_amp.sp` (your folder's, else Lab 3's reference): the
 gain cell from `XRg1`+`XM1` (ports drain, gate, vss), the termination from `XRterm_g` (a, b), the
 DC block from `XCblk_in` and the decap from `XCdec_vdd` (top = met4 plate, bottom), the gate
@@ -40,6 +50,15 @@ An optional `schematics/<cell>.spice` replaces the generated one of that cell.
 | `drc` | `drc style drc(full)`, errors counted from `drc listall why`, each rule that fires listed | `drc_errors`: 0, no waiver |
 | `lvs` | `ext2spice lvs` netlist against the generated schematic, netgen with the kit's `sky130A_setup.tcl` | unique match, pins, no property errors |
 | `geometry` | each spiral read from the drawn metal: turns, width, spacing, din against its row of `spirals.csv`; dout and path length against `spiral::model` | within two grid units (turns 0.01, length 0.05 um) |
+| `area` | bounding box of `da_amp` | `area`: 0.9 mm2 (brief) |
+| `postlayout` | `da_amp` extracted flat with its parasitic capacitance (`ext2spice cthresh 0`; no parasitic resistance), each spiral replaced by the L and R of `spiral::model` for the geometry read back from the layout, in Lab 3's `benches/corner.sp` at tt 27 C 1.8 V | Lab 3's rows: gain, flatness, S11, S22, S12, stability (mu), current |
+
+Post-layout notes. The flat extraction is used because the hierarchical one carries negative
+parent/child capacitance corrections (seen: -0.62 pF on `out`, -0.28 pF on a DC block's bottom
+plate) that only add up when flattened. The spirals' capacitance to substrate comes from the
+extraction, so the model contributes only L and R. The compression sweep is not re-run: on the
+finger-level extracted netlist it took over 20 minutes, and output P1dB is set by the cell
+current, which the post-layout operating point reports.
 
 A spiral is only a wire to an extractor. A short piece of its lead is drawn as the metal-resistor
 layer (`rm5`), so the cell extracts as the kit device `sky130_fd_pr__res_generic_m5` between its
@@ -57,7 +76,7 @@ had to differ from `da_amp.sp`.
 
 ## Reference
 
-`ref/layout.tcl` (about 4.5 s for the whole flow):
+`ref/layout.tcl` (about 8 s for the whole flow on 8 cores, post-layout run included):
 
 - `gain_cell`: nfet_01v8 W=120 nf=48 L=0.15 (48 fingers of 2.5 um, strapped), guard ring; gate
   resistor 6 × res_high_po 5.73 × 0.51 in parallel with its guard ring on vss.
@@ -73,11 +92,24 @@ resistor body 0.16 um shorter than the length it extracts, and the full deck ask
 0.35 um (P+ poly.1a), so 0.51 um is the shortest DRC-clean length; the generated schematic uses
 0.51 and the report says so.
 
-Planted faults (`tests/cases/lab4/`): `spacing-cut` (a met1 patch 0.055 um from the bias cell's
-vdd strap) fails DRC alone; `missing-turn` (`spiral_lg` drawn with one turn fewer than the table
-says) fails the geometry check alone; `opened-termination` (the termination's top bar cut
-between two resistor heads: two of its three segments no longer reach pin a, 150 ohm instead of
-50) and `shorted-termination` (a met1 strap from pin a to pin b across the last segment) each
-fail LVS alone, their metal staying DRC-clean; `exec-in-layout` is refused by the sandbox.
-The brief's "opened drain termination fails S22" needs the block laid out whole and
-re-simulated after extraction (part 2); here the opened net is caught by LVS on the cell.
+- `da_amp` (part 2, `da_amp_draw`): 980.6 × 374.0 um, 0.367 mm² (area row 0.9). DRC 0 on
+  drc(full), LVS unique match against the block schematic (18 devices, 15 nets). Post-layout at
+  tt 27 C 1.8 V (seen 2026-12-16): S21 min 8.09 dB (schematic 8.58), flatness 0.74 dB (0.33),
+  S11 -14.44 dB, S22 -20.32 dB, S12 -24.32 dB, current 17.13 mA, mu 1.00025 at 100 GHz, the top of the sweep (Rollett K min 1.66). At
+  100 GHz the extracted routing and pad capacitance makes both ports nearly lossless
+  reflections, so mu tends to 1 from above; this is the post-layout row with the least margin
+  (the schematic's minimum, 1.034, sits at 10 MHz for the same reason at the other end).
+
+Planted faults (`tests/cases/lab4/`), each with the checks it fails:
+
+| case | fault | fails |
+|---|---|---|
+| `spacing-cut` | a met1 patch 0.055 um from the bias cell's vdd strap | `drc` |
+| `missing-turn` | `spiral_lg` drawn with one turn fewer than the table says | `geometry`, `postlayout` (flatness 2.00 dB, S11 -9.2 dB: the brief's "geometry and then flatness") |
+| `opened-drain-termination` | the met5 wire from the drain termination to d1 cut in `da_amp` | `lvs`, `postlayout` (S22 -4.6 dB: the brief's "S22 and LVS") |
+| `shorted-termination` | a met1 strap across the termination cell, pin a to pin b | `lvs`, `postlayout` |
+| `exec-in-layout` | `exec` in the script | refused by the sandbox |
+
+Each case's `why` file gives the figures. A fault in the layout that changes the circuit should
+show in both LVS and the post-layout figures; the spacing cut changes nothing electrical and
+shows in DRC alone.

@@ -1,4 +1,4 @@
-# Lab 4 part 1 — cell layout, DRC / LVS / spiral geometry
+# Lab 4 — cell and block layout, DRC / LVS / spiral geometry / post-layout
 
 Run a submission folder (holds `layout.tcl`; optional `spirals.csv`, `da_amp.sp`,
 `schematics/`, `expect`):
@@ -49,6 +49,7 @@ parasitic C, for re-simulation), `lvs/<cell>.lvs.{txt,json}`, step logs.
 | dc_block, decap | 6 x 4 cap_mim_m3_1 30 x 30, 43.6 pF | 201.2 x 131.9 |
 | gate_bias | res_high_po W=1 L=7.1 (generic, ~2.69 kohm) vdd→bias, diode nfet W=10 nf=4 L=0.15 bias→vss, 6 x 4 MiM 30 x 30 bias→vss | 216.2 x 131.9 |
 | spiral_lg / _ld / _lend | met5, 2.5 / 2.5 / 1.5 turns, w 6, s 2, din 62 / 62 / 44: dout 98 / 98 / 64, path 792 / 792 / 316 um | 114 x 98 / 114 x 98 / 80 x 64 (with pads) |
+| da_amp | the cells above placed and routed by `da_amp_draw` (`block.tcl`): met5 lines 6 um wide, met3 vss rail, met4 vdd rail; ports in, out (met4 / met3 DC-block plates), vdd (met4), vss (met3) | 980.6 x 374.0 |
 
 Why da_amp's gate resistor is `res_high_po W=5.73 L=0.51` and not the kit's minimum 0.5:
 the kit's Magic generator draws the xhrpoly body 0.16 um shorter than the length
@@ -86,3 +87,19 @@ ways (P+ poly.1a): L=0.5 gives 8 DRC errors, 0.51 is the shortest clean length.
   0.055 um from the subcell's own head metal — in the new gate_bias and in the
   previous one rebuilt from git. The earlier miss was not reproduced; its cause is
   unknown. The planted fault still paints above the resistor cell.
+
+## Part 2: the block
+
+- `block.tcl` reads each cell's pin boxes with `findlabel` (a spiral's pad b is labelled on
+  its west 0.2 um only; its box is taken as the whole pad, which ends at the cell's east edge)
+  and places the cells with `getcell ... child 0 0 parent x y`.
+- via4 must be 1.18 um square on the full deck (via4.1 + 2 x via4.4); `::obl::blk::stack`
+  draws it 1.2 um, the lower vias with `::obl::stack`.
+- The block's LVS schematic (`schematics.tcl`, `block_text`) instantiates the cells with
+  da_amp's nets. The terminations' body (`sub` in the cell schematic) is a pin of the cell in
+  the block, on vss: in the layout it is the substrate, which the gain cells' guard rings tie
+  to vss.
+- Extraction: the hierarchical `ext2spice cthresh 0` netlist has negative capacitors in the
+  parent (corrections for child geometry: -0.62 pF on out, -0.28 pF in a DC block); flattened
+  (`ext2spice hierarchy off`) the same layout gives 0.16 pF bottom plate to substrate per DC
+  block and no negative values, so the post-layout run uses the flat netlist.
