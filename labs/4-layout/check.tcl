@@ -12,11 +12,10 @@ namespace eval lab {
         lvs      "netgen LVS of each cell's ext2spice netlist against its schematic: unique match, pins, device sizes, no property errors"
         geometry "each spiral read back from the layout (turns, width, spacing, inner/outer diameter, path length) against its row of spirals.csv and lib/spiral.tcl's model"
         area     "bounding box of the whole amplifier da_amp (part 2) against the area row"
-        postlayout "the extracted da_amp (parasitic C; spirals as the lab's model of the geometry read back from the layout) in Lab 3's bench at tt 27C 1.8 V: every Lab 3 row"
+        postlayout "the extracted da_amp (parasitic C; spirals as the lab's model of the geometry read back from the layout) in Lab 3's bench at tt 27C, ss 125C and ff -40C, 1.8 V: Lab 3's S-parameter, stability and current rows"
     }
-    # the extracted block runs in Lab 3's bench (one run: S-parameters, stability,
-    # current and the 2 GHz compression sweep)
-    variable post_condition {tt 27 1.8}
+    # the extracted block runs in Lab 3's bench at Lab 3's quick conditions
+    variable post_conditions {{tt 27 1.8} {ss 125 1.8} {ff -40 1.8}}
     variable timeout 600
 }
 
@@ -115,14 +114,12 @@ proc lab::grade {ctx} {
 # extracts as a wire and its 1 um rm5 lead -- replaced by the L and R of the lab's
 # model of the geometry read back from the layout (a spiral drawn short is simulated
 # short); its capacitance to substrate is already in the extraction.  Lab 3's corner
-# bench, without the compression sweep: on the finger-level extracted netlist it ran
+# bench at Lab 3's quick conditions, without the compression sweep: on the finger-level extracted netlist it ran
 # for over 20 minutes, and output P1dB is set by the cell current, which the run's
 # operating point gives.
 proc lab::postlayout {ctx build results} {
-    variable post_condition
-    variable timeout
-    lassign $post_condition corner temp vdd
-    set cond "$corner ${temp}C $vdd V extracted"
+    variable post_conditions
+    set cond "[llength $post_conditions] conditions, extracted"
     set rows {gain s21_min_db gain  flatness flatness_db flatness  s11 s11_max_db s11
         s22 s22_max_db s22  s12 s12_max_db s12  stability mu_min stability  current idd_ma current}
     set flat [file join $build da_amp_flat.spice]
@@ -191,22 +188,33 @@ proc lab::postlayout {ctx build results} {
     # the layout's label text reaches this netlist: hold it to the deck rules
     dalab::sandbox::load_deck $net [dict get $ctx labdir]
     set lab3 [file join [file dirname [dict get $ctx labdir]] 3-amplifier benches]
-    set deck [dalab::ngspice::fill [dalab::ngspice::read_file [file join $lab3 corner.sp]] [dict create \
-        KIT_LIB [dalab::ngspice::kit_lib] CORNER $corner TEMP $temp VDD $vdd \
-        SUBMISSION $net SPIRALS $spirals P1DB ""]]
-    set rundir [file join $out run]
-    dalab::ngspice::prepare $rundir $deck
-    puts stderr "Lab 4: post-layout simulation of the extracted da_amp ($corner ${temp}C $vdd V, $k spirals as drawn)"
-    set res [dict get [dalab::ngspice::run_jobs [list [dict create name post rundir $rundir]] 300 "run"] post]
-    set why [dalab::ngspice::why $res]
-    if {$why eq "" && [dalab::ngspice::value $res s21_min_db] eq ""} { set why "the S-parameter analysis printed no figures" }
-    if {$why ne ""} { {*}$fail $rows $cond $why; return }
-    foreach {- key spec} $rows {
-        set v [dalab::ngspice::value $res $key]
-        if {$v eq ""} {
-            dalab::report::row_error postlayout "$spec, $cond" [dalab::ngspice::first_error $res] $spec
-        } else {
-            dalab::report::row postlayout "$spec, $cond" $v $spec
+    set template [dalab::ngspice::read_file [file join $lab3 corner.sp]]
+    set jobs {}
+    foreach c $post_conditions {
+        lassign $c corner temp vdd
+        set name "$corner ${temp}C $vdd V extracted"
+        set rundir [file join $out run-$corner-$temp-$vdd]
+        dalab::ngspice::prepare $rundir [dalab::ngspice::fill $template [dict create \
+            KIT_LIB [dalab::ngspice::kit_lib] CORNER $corner TEMP $temp VDD $vdd \
+            SUBMISSION $net SPIRALS $spirals P1DB ""]]
+        lappend jobs [dict create name $name rundir $rundir]
+    }
+    puts stderr "Lab 4: post-layout simulation of the extracted da_amp ($k spirals as drawn)"
+    set runs [dalab::ngspice::run_jobs $jobs 300 "run"]
+    foreach job $jobs {
+        set name [dict get $job name]
+        set res [dict get $runs $name]
+        set why [dalab::ngspice::why $res]
+        if {$why eq "" && [dalab::ngspice::value $res s21_min_db] eq ""} { set why "the S-parameter analysis printed no figures" }
+        if {$why ne ""} { {*}$fail $rows $name $why; continue }
+        foreach {- key spec} $rows {
+            set v [dalab::ngspice::value $res $key]
+            if {$v eq ""} {
+                dalab::report::row_error postlayout "$spec, $name" [dalab::ngspice::first_error $res] $spec
+            } else {
+                set note [expr {$spec eq "stability" ? "Rollett K min [dalab::fmt [dalab::ngspice::value $res k_min]]" : ""}]
+                dalab::report::row postlayout "$spec, $name" $v $spec $note
+            }
         }
     }
 }

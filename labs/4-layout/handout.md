@@ -51,7 +51,7 @@ An optional `schematics/<cell>.spice` replaces the generated one of that cell.
 | `lvs` | `ext2spice lvs` netlist against the generated schematic, netgen with the kit's `sky130A_setup.tcl` | unique match, pins, no property errors |
 | `geometry` | each spiral read from the drawn metal: turns, width, spacing, din against its row of `spirals.csv`; dout and path length against `spiral::model` | within two grid units (turns 0.01, length 0.05 um) |
 | `area` | bounding box of `da_amp` | `area`: 0.9 mm2 (brief) |
-| `postlayout` | `da_amp` extracted flat with its parasitic capacitance (`ext2spice cthresh 0`; no parasitic resistance), each spiral replaced by the L and R of `spiral::model` for the geometry read back from the layout, in Lab 3's `benches/corner.sp` at tt 27 C 1.8 V | Lab 3's rows: gain, flatness, S11, S22, S12, stability (mu), current |
+| `postlayout` | `da_amp` extracted flat with its parasitic capacitance (`ext2spice cthresh 0`; no parasitic resistance), each spiral replaced by the L and R of `spiral::model` for the geometry read back from the layout, in Lab 3's `benches/corner.sp` at Lab 3's quick conditions (tt 27 C, ss 125 C, ff -40 C; 1.8 V) | Lab 3's rows: gain, flatness, S11, S22, S12, stability (mu), current |
 
 Post-layout notes. The flat extraction is used because the hierarchical one carries negative
 parent/child capacitance corrections (seen: -0.62 pF on `out`, -0.28 pF on a DC block's bottom
@@ -93,12 +93,20 @@ resistor body 0.16 um shorter than the length it extracts, and the full deck ask
 0.51 and the report says so.
 
 - `da_amp` (part 2, `da_amp_draw`): 980.6 × 374.0 um, 0.367 mm² (area row 0.9). DRC 0 on
-  drc(full), LVS unique match against the block schematic (18 devices, 15 nets). Post-layout at
-  tt 27 C 1.8 V (seen 2026-12-16): S21 min 8.09 dB (schematic 8.58), flatness 0.74 dB (0.33),
-  S11 -14.44 dB, S22 -20.32 dB, S12 -24.32 dB, current 17.13 mA, mu 1.00025 at 100 GHz, the top of the sweep (Rollett K min 1.66). At
-  100 GHz the extracted routing and pad capacitance makes both ports nearly lossless
-  reflections, so mu tends to 1 from above; this is the post-layout row with the least margin
-  (the schematic's minimum, 1.034, sits at 10 MHz for the same reason at the other end).
+  drc(full), LVS unique match against the block schematic (18 devices, 15 nets). Post-layout
+  (seen 2026-12-16; schematic figures of the same condition in brackets, from Lab 3):
+
+  | condition | S21 min | flatness | S11 | S22 | S12 | mu min | K min | current |
+  |---|---|---|---|---|---|---|---|---|
+  | tt 27 C | 8.09 (8.58) | 0.74 (0.33) | -14.44 | -20.32 | -24.32 | 1.0003 | 1.66 | 17.13 mA |
+  | ss 125 C | 6.85 (7.44) | 0.87 (0.40) | -14.19 | -19.39 | -24.03 | 1.0003 | 1.75 | 16.25 mA |
+  | ff -40 C | 9.09 (9.50) | 0.70 (0.35) | -14.45 | -17.91 | -24.60 | 1.0003 | 1.61 | 17.76 mA |
+
+  The layout costs about 0.5 dB of gain and doubles the roll-off (routing capacitance on the
+  taps). mu's minimum is at 100 GHz, the top of the sweep: there the extracted routing and pad
+  capacitance makes both ports nearly lossless reflections, so mu tends to 1 from above. It is
+  the post-layout row with the least margin (the schematic's minimum, 1.034, sits at 10 MHz for
+  the same reason at the other end).
 
 Planted faults (`tests/cases/lab4/`), each with the checks it fails:
 
