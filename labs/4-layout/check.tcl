@@ -1,7 +1,9 @@
-# Lab 4 (part 1) checker: the amplifier's cells drawn in Magic Tcl, each DRC-clean on the
-# full deck, LVS-clean against its schematic, and the spiral's drawn geometry tied to the
-# parameters its lumped model uses. The flow itself lives in layout/run_cell_checks.tcl
-# (sandboxed build in Magic, DRC, extraction, netgen LVS, geometry read-back).
+# Lab 4 checker: the amplifier's cells and the whole block da_amp drawn in Magic Tcl,
+# each DRC-clean on the full deck and LVS-clean against its schematic, the spirals' drawn
+# geometry tied to the parameters their lumped model uses, the block's area, and the
+# extracted block re-simulated in Lab 3's bench. The layout flow lives in
+# layout/run_cell_checks.tcl (sandboxed build in Magic, DRC, extraction, netgen LVS,
+# geometry read-back); the post-layout runs are lab::postlayout below.
 package require dalab::spiral
 
 namespace eval lab {
