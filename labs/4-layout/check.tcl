@@ -7,7 +7,7 @@
 package require dalab::spiral
 
 namespace eval lab {
-    variable title "Layout: cells and the whole amplifier in Magic Tcl, DRC, LVS, the spirals' geometry and the area"
+    variable title "Layout: cells and the whole amplifier in Magic Tcl, DRC, LVS, the spirals' geometry, area and post-layout figures"
     variable default_corners {}
     variable checks {
         drc      "drc(full) on each cell: error count from 'drc listall why', every rule that fires is printed"
