@@ -83,11 +83,29 @@ proc ::obl::blk::stack {x y lo hi} {
     return $xe
 }
 
-# Manhattan wire of width w on layer: (x1,y1) -> (x2,y2) through the corner (x2,y1)
-proc ::obl::blk::wire {layer w x1 y1 x2 y2} {
-    set h [expr {$w / 2.0}]
-    ::obl::P $layer [expr {min($x1,$x2) - $h}] [expr {$y1 - $h}] [expr {max($x1,$x2) + $h}] [expr {$y1 + $h}]
-    ::obl::P $layer [expr {$x2 - $h}] [expr {min($y1,$y2) - $h}] [expr {$x2 + $h}] [expr {max($y1,$y2) + $h}]
+# One line row at height y: the spirals `row` west to east, the first with its
+# origin at x0.  Each next spiral's pad a starts one strap width past the previous
+# pad b; the junction strap runs along the east side of that pad b, from it down to
+# the next pad a.  Returns, per spiral, its origin x and its pad a and pad b boxes.
+proc ::obl::blk::line_row {row x0 y} {
+    variable pins
+    variable w5
+    set x $x0
+    set prev ""
+    set out {}
+    foreach c $row {
+        if {$prev ne ""} {
+            lassign [pin $prev b $px $y] bx1 by1 bx2 by2
+            set x [expr {$bx2 + $w5 - [lindex [dict get $pins $c a] 0]}]
+            lassign [pin $c a $x $y] ax1 ay1 ax2 ay2
+            ::obl::P m5 $bx2 $ay1 [expr {$bx2 + $w5}] $by2
+            ::obl::P m5 $bx2 $ay1 $ax2 $ay2
+        }
+        place $c $x $y
+        lappend out [list $x [pin $c a $x $y] [pin $c b $x $y]]
+        set px $x; set prev $c
+    }
+    return $out
 }
 
 # pin label + port on a rectangle the block already has
@@ -111,33 +129,17 @@ proc da_amp_draw {name {gap 6.0} {ycell 110.0} {yd 230.0}} {
     set hw [expr {$w5 / 2.0}]
 
     # ---- gate row: spirals west to east, junction straps, taps g1..g4 -------
-    # the strap of a junction runs along the east side of the first spiral's pad b,
-    # from that pad down to the next spiral's pad a
     set row_g {spiral_lend spiral_lg spiral_lg spiral_lg}
-    set x 0.0
+    set placed_g [${B}::line_row $row_g 0.0 0]
+    # tap k is the strap east of spiral k's pad b; after the last spiral a stub
     set taps_g {}
-    set prev ""
-    foreach c $row_g {
-        if {$prev ne ""} {
-            # next spiral: its pad a starts one strap width past the previous pad b
-            lassign [${B}::pin $prev b $px 0] bx1 by1 bx2 by2
-            set ax1 [lindex [dict get $pins $c a] 0]
-            set x [expr {$bx2 + $w5 - $ax1}]
-            lassign [${B}::pin $c a $x 0] ax1 ay1 ax2 ay2
-            ::obl::P m5 $bx2 $ay1 [expr {$bx2 + $w5}] $by2
-            ::obl::P m5 $bx2 $ay1 $ax2 $ay2
-            lappend taps_g [list $bx2 [expr {$bx2 + $w5}] $by2]
-        }
-        ${B}::place $c $x 0
-        set px $x; set prev $c
+    foreach p $placed_g {
+        lassign [lindex $p 2] bx1 by1 bx2 by2
+        lappend taps_g [list $bx2 [expr {$bx2 + $w5}] $by2]
     }
-    # last tap g4: a stub east of the last pad b
-    lassign [${B}::pin $prev b $px 0] bx1 by1 bx2 by2
     ::obl::P m5 $bx2 $by1 [expr {$bx2 + $w5}] $by2
-    lappend taps_g [list $bx2 [expr {$bx2 + $w5}] $by2]
     set g4_x [expr {$bx2 + $hw}]
     set g4_y [expr {($by1 + $by2) / 2.0}]
-    # first tap g1 is the lend's pad b side of the first junction (already in taps_g)
 
     # ---- input DC block west of the first spiral: bottom plate (g0) -> pad a ----
     set first [lindex $row_g 0]
@@ -186,25 +188,14 @@ proc da_amp_draw {name {gap 6.0} {ycell 110.0} {yd 230.0}} {
     set row_d {spiral_ld spiral_ld spiral_ld spiral_lend}
     lassign [lindex $cells 0] - - d1x d1y
     lassign [dict get $pins spiral_ld a] ax1 ay1 ax2 ay2
-    set x [expr {$d1x - ($ax1 + $ax2) / 2.0}]
-    set prev ""
+    set placed_d [${B}::line_row $row_d [expr {$d1x - ($ax1 + $ax2) / 2.0}] $yd]
+    # tap k is spiral k's pad a
     set taps_d {}
-    foreach c $row_d {
-        if {$prev ne ""} {
-            lassign [${B}::pin $prev b $px $yd] bx1 by1 bx2 by2
-            set ax1 [lindex [dict get $pins $c a] 0]
-            set x [expr {$bx2 + $w5 - $ax1}]
-            lassign [${B}::pin $c a $x $yd] ax1 ay1 ax2 ay2
-            ::obl::P m5 $bx2 $ay1 [expr {$bx2 + $w5}] $by2
-            ::obl::P m5 $bx2 $ay1 $ax2 $ay2
-            lappend taps_d [list $ax1 $ax2 $ay1]
-        } else {
-            lassign [${B}::pin $c a $x $yd] ax1 ay1 ax2 ay2
-            lappend taps_d [list $ax1 $ax2 $ay1]
-        }
-        ${B}::place $c $x $yd
-        set px $x; set prev $c
+    foreach p $placed_d {
+        lassign [lindex $p 1] ax1 ay1 ax2 ay2
+        lappend taps_d [list $ax1 $ax2 $ay1]
     }
+    set px [lindex $placed_d end 0]
     # drain k -> tap dk: up from the drain stack, along 10 um under the row, up into
     # the tap's pad a (the jog stays clear of the spiral's outer turn)
     foreach cl $cells t $taps_d {
